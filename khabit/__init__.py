@@ -1,0 +1,1 @@
+"""Measurements and model code of the KHABIT converter channel."""
