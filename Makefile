@@ -10,11 +10,15 @@ RTL := rtl/khabit_sequencer.sv
 
 all: rtl
 
-rtl: build/rtl/conv_top.vvp
+rtl: build/rtl/conv_seq.xspice
 
-build/rtl/conv_top.vvp: $(RTL) benches/conv_top.sv
+# the conv bench runs the synthesised sequencer as XSPICE gates
+build/rtl/conv_seq.json: $(RTL) benches/conv_seq.sv tools/conv_seq.ys
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $^
+	yosys -q -l build/rtl/conv_seq.log tools/conv_seq.ys
+
+build/rtl/conv_seq.xspice: build/rtl/conv_seq.json tools/seq2xspice.py
+	$(PYTHON) tools/seq2xspice.py $< $@ --top conv_seq
 
 # one whole conversion at typical
 typ: rtl

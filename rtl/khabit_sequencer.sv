@@ -3,6 +3,7 @@
 // mode it resets, autozeroes and integrates the selected pixel. It then walks the eight Gray
 // bit planes, with BITX set one clock ahead of each RAMP step, and reads every row's latch
 // onto the column between planes, so DOUT carries one bit a row and plane, MSB plane first.
+// Reset holds every autozero switch closed and every latch cleared, so no node floats.
 
 `timescale 1ns/1ps
 
@@ -99,10 +100,10 @@ module khabit_sequencer #(
       sel <= '0;
       rstb <= '1;
       wen <= '0;
-      clr <= '0;
+      clr <= '1;
       rsel <= '0;
       pre_n <= 1'b0;
-      az <= '0;
+      az <= '1;
       rdb <= '1;
       dout <= 1'b0;
       dvalid <= 1'b0;
@@ -124,6 +125,8 @@ module khabit_sequencer #(
           end
           if (start) begin
             busy <= 1'b1;
+            az <= '0;
+            clr <= '0;
             pix <= pixel;
             cycle <= '0;
             row <= '0;

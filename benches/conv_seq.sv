@@ -1,9 +1,9 @@
-// Sequencer as the conv bench runs it inside d_cosim: clock, reset and start are made here,
-// the slice is in TEST with rows forced to 20, 85, 170 and 235, and pixel 0 converts.
+// Sequencer as the conv bench runs it: TEST, rows forced to 20, 85, 170 and 235, pixel 0,
+// start held high so the conversion begins when reset is released.
 
-`timescale 1ns/1ps
-
-module conv_top (
+module conv_seq (
+  input  wire       clk,
+  input  wire       rst_n,
   input  wire       colbit,
   output wire [7:0] dac,
   output wire       bitx,
@@ -20,22 +20,11 @@ module conv_top (
   output wire       busy
 );
 
-  // 8 MHz
-  reg clk = 1'b0;
-  always #62.5 clk = ~clk;
-
-  reg rst_n = 1'b0;
-  reg start = 1'b0;
-  initial begin
-    #400 rst_n = 1'b1;
-    #100 start = 1'b1;
-  end
-
   khabit_sequencer sequencer (
     .clk(clk),
     .rst_n(rst_n),
     .test(1'b1),
-    .start(start),
+    .start(1'b1),
     .force_codes({8'd235, 8'd170, 8'd85, 8'd20}),
     .pixel(2'd0),
     .integ_cycles(16'd0),

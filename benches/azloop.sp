@@ -1,0 +1,110 @@
+autozero loop gain and phase margin of the comparator, codes 20 and 235
+
+.param lsb=3.90625m
+.param v20={1.2+20*lsb} v235={1.2+235*lsb}
+
+* supplies, bias and references
+VDD VDDA 0 {vdd}
+VGND VSS 0 0
+IBIAS VDDA IBIAS 1u
+XBIAS IBIAS VBN VBC VDDA VSS bias
+VREFLS VREFLS 0 1.2
+RREFL VREFLS VREFL 1k
+VRSTS VRSTS 0 1.7
+RRST VRSTS VRST 1k
+
+* static levels, autozero closed
+VLOS LOS 0 0
+RLO LOS LO 1k
+VHIS HIS 0 {vdd}
+RHI HIS HI 1k
+VAZS AZS 0 {vdd}
+RAZ AZS AZ 1k
+VAZBS AZBS 0 0
+RAZB AZBS AZB 1k
+VPRE PRE 0 {vdd}
+RCOL PRE COL 100k
+
+* photodiode junctions
+CPD0 PD0 0 30f
+CPD1 PD1 0 30f
+CPD2 PD2 0 30f
+CPD3 PD3 0 30f
+
+* ramp lines, one per code
+VR20 RS20 0 {v20}
+RR20 RS20 RAMP20 2k
+CL20 RAMP20 0 4p
+VR235 RS235 0 {v235}
+RR235 RS235 RAMP235 2k
+CL235 RAMP235 0 4p
+
+* one loop per code, the block built from its cells so that AZS and SN can be split
+* The inductor closes the loop at DC and the capacitor injects at AC. AZS keeps the
+* load that SN puts on it through a replica input network and a replica comparator input.
+.subckt loop RAMP INJ RET AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS
+XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
+XCMP RAMP SN RET AZ AZB WR VBN VBC VREFL VDDA VSS comparator
+XL0 LO WR LO LO LO HI COL VDDA VSS bit_latch
+XL1 LO WR LO LO LO HI COL VDDA VSS bit_latch
+XL2 LO WR LO LO LO HI COL VDDA VSS bit_latch
+XL3 LO WR LO LO LO HI COL VDDA VSS bit_latch
+CWR WR VSS 5f
+LBRK RET SN 1e9
+CINJ INJ SN 1
+XPIXR PD0 PD1 PD2 PD3 RET LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
+XCMPR RAMP RET RET LO HI WRR VBN VBC VREFL VDDA VSS comparator
+CWRR WRR VSS 9f
+.ends loop
+
+VINJ20 INJ20 0 0 ac 1
+VINJ235 INJ235 0 0 ac 1
+X20 RAMP20 INJ20 RET20 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
+X235 RAMP235 INJ235 RET235 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
+
+* starting point near the balance, since the loop has 70 dB of DC gain
+.nodeset v(x20.sn)={v20} v(ret20)={v20} v(x20.xcmp.out)={v20}
+.nodeset v(x235.sn)={v235} v(ret235)={v235} v(x235.xcmp.out)={v235}
+
+.control
+save v(ret20) v(ret235) v(x20.sn) v(x235.sn)
+op
+ac dec 20 1 10g
+
+* loop gain T = -return/injection; positive at DC for negative feedback
+let t20 = -v(ret20)/v(x20.sn)
+let t235 = -v(ret235)/v(x235.sn)
+let dc20_db = db(t20[0])
+let dc235_db = db(t235[0])
+let sign20 = real(t20[0])
+let sign235 = real(t235[0])
+print dc20_db dc235_db sign20 sign235
+
+let g20 = db(t20)
+let g235 = db(t235)
+let p20 = cph(t20)*180/pi
+let p235 = cph(t235)*180/pi
+meas ac fc20 when g20=0 fall=1
+meas ac fc235 when g235=0 fall=1
+meas ac ph20 find p20 at=$&fc20
+meas ac ph235 find p235 at=$&fc235
+let pm20_deg = 180 + ph20
+let pm235_deg = 180 + ph235
+let pm_deg = pm20_deg
+if pm235_deg < pm20_deg
+  let pm_deg = pm235_deg
+end
+if sign20 < 0
+  echo "positive feedback at code 20: the autozero loop latches"
+  let pm_deg = -180
+end
+if sign235 < 0
+  echo "positive feedback at code 235: the autozero loop latches"
+  let pm_deg = -180
+end
+let fc20_mhz = fc20/1e6
+let fc235_mhz = fc235/1e6
+print pm20_deg pm235_deg fc20_mhz fc235_mhz
+print pm_deg
+.endc
+.end

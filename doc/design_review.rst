@@ -1,0 +1,93 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported faults they could
+show. A second reading of the plan added case 11. The table keeps each case, its fix and the
+run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - SN on the mirror's diode-side device makes SN the non-inverting input, so closing the
+       autozero switch at code 85 drives SN to a rail within about 10 ns. Without a cascode the
+       kickback at code 235 was -8 mV.
+     - high
+     - RAMP drives the device that feeds the Wilson input and SN the output-side device behind
+       an NMOS cascode, so OUT = A (RAMP - SN). Kickback has its own line in the error budget.
+     - azloop (DC loop-gain sign and phase margin), conv at every corner
+   * - 2
+     - The one-mirror OTA pulls OUT down only to its common-source node, above the inverter
+       threshold. The block forced to 235 spends 264 of 590 us in crowbar, 7.4 to 10.5 uW.
+     - high
+     - A current-starved first inverter (about 0.1 uA from VBN) ahead of the normal inverters.
+     - conv, p_block_uw at tt as the worst of the four blocks, the one forced to 235 included
+   * - 3
+     - At ss_cold, code 20 with +7.0 mV of error crosses boundary 22 with 0.8 mV of overdrive.
+       The flip comes after BITX has changed and the word decodes 22.
+     - medium
+     - The error window is [-3.9, 7.8 - V_late) mV with V_late of 1.3 mV or less, and the error
+       is centred near +1 mV. The model is to decode late decisions as the transistors do.
+     - delay (v_late_mv), conv at ss_cold; model agreement is not built yet
+   * - 4
+     - A PMOS-only autozero switch with a fast gate edge gives a pedestal of +5.2 mV at tap 0
+       and +9.1 mV at tap 255, so 235 decodes 237.
+     - medium
+     - A CMOS switch and a slow, current-starved gate drive keep the pedestal within -1 to
+       +3 mV from tap 0 to tap 255.
+     - offset (ped0_mv, ped128_mv, ped255_mv), conv at every corner
+   * - 5
+     - Code 235 at ss_cold: stacked Wilson PMOS with body effect leave the input device's drain
+       below its source node, and the mirror starves.
+     - medium
+     - Wilson PMOS in their own wells, weak-inversion sizing, 0.1 V of VDS margin on every
+       signal device at SN = 2.2 V and VDDA = 3.0 V.
+     - delay (vds_margin_v at code 235), conv code235 at ss_cold and fs_hot
+   * - 6
+     - At fs_hot a 1 written early in plane 0 and read 262 us later loses 1.7 V to leakage on
+       1.9 fF, and the read kick takes 0.45 V more.
+     - medium
+     - A MIM storage capacitor of 10 fF or more and long write and clear devices.
+     - latch, 300 us hold at every corner
+   * - 7
+     - After autozero OUT already sits near the inverter threshold, so a delay bench that
+       starts there reads tens of ns and cannot fail.
+     - medium
+     - The delay bench starts from the conversion state, RAMP 2 LSB below SN for 2 us, at
+       codes 20 and 235.
+     - delay
+   * - 8
+     - An NMOS select passes at most 1.82 V at ss_cold, so the photodiode is under-reset and
+       the dark level sags 13 LSB.
+     - medium
+     - CMOS select, PMOS reset, reset code at most tap 230 with VRST at that level.
+     - the light bench, not built yet (listed in signoff/pending)
+   * - 9
+     - Five 15-minute conversion runs take three rounds on two cores, which leaves CI near its
+       limit after a 2x slip.
+     - medium
+     - The sequencer's clock stays inside d_cosim, each shifter has one bridge and one kit
+       buffer, and the deck saves only supply currents and the digital output.
+     - CPU time of conv at tt and CI wall time, in the datasheet
+   * - 10
+     - 255 steps of 2 us plus eight plane gaps of 6 us give 558 us a pixel, not 510 us.
+     - low
+     - No return to tap 0 between planes, since CLR leaves the bit of the range below the first
+       boundary. Gaps are 3 us in the four-row slice.
+     - conv timing (572 us from reset, 510 us of steps)
+   * - 11
+     - A starved inverter followed by one normal inverter gives WR = OUT. With SN above RAMP,
+       OUT is low and WR is low, so the latch is closed before the crossing and follows BITX
+       after it.
+     - high
+     - A third inverter after the starved stage and its follower gives WR = NOT OUT. The
+       comparator's input polarity stays as in case 1. The added stage is counted in the delay
+       and power budgets.
+     - conv at every corner (a wrong sense decodes garbage), delay
