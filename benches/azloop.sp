@@ -13,7 +13,7 @@ RREFL VREFLS VREFL 1k
 VRSTS VRSTS 0 1.7
 RRST VRSTS VRST 1k
 
-* static levels, autozero closed
+* static levels, autozero closed, latches cleared
 VLOS LOS 0 0
 RLO LOS LO 1k
 VHIS HIS 0 {vdd}
@@ -39,41 +39,72 @@ VR235 RS235 0 {v235}
 RR235 RS235 RAMP235 2k
 CL235 RAMP235 0 4p
 
-* one loop per code, the block built from its cells so that AZS and SN can be split
-* The inductor closes the loop at DC and the capacitor injects at AC. AZS keeps the
-* load that SN puts on it through a replica input network and a replica comparator input.
-.subckt loop RAMP INJ RET AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS
+* one closed loop per code, broken at SN for AC only
+* The loop is cut between the switch output AZS and the sense node SN. One AC run injects
+* a voltage in series, a second one a current into SN, and the two give the return ratio
+* without a replica load and without opening the loop at DC. Each run drives one source
+* alone, because the loops share the bias and ramp nodes.
+.subckt loop RAMP AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS
 XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
-XCMP RAMP SN RET AZ AZB WR VBN VBC VREFL VDDA VSS comparator
-XL0 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL1 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL2 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL3 LO WR LO LO LO HI COL VDDA VSS bit_latch
+XCMP RAMP SN AZS AZ AZB WR VBN VBC VREFL VDDA VSS comparator
+XL0 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL1 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL2 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL3 LO WR HI HI HI HI COL VDDA VSS bit_latch
 CWR WR VSS 5f
-LBRK RET SN 1e9
-CINJ INJ SN 1
-XPIXR PD0 PD1 PD2 PD3 RET LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
-XCMPR RAMP RET RET LO HI WRR VBN VBC VREFL VDDA VSS comparator
-CWRR WRR VSS 9f
+VBRK SN AZS 0 ac 0
+IINJ 0 SN 0 ac 0
 .ends loop
 
-VINJ20 INJ20 0 0 ac 1
-VINJ235 INJ235 0 0 ac 1
-X20 RAMP20 INJ20 RET20 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
-X235 RAMP235 INJ235 RET235 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
+X20 RAMP20 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
+X235 RAMP235 AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VBN VBC VREFL VDDA VSS loop
 
-* starting point near the balance, since the loop has 70 dB of DC gain
-.nodeset v(x20.sn)={v20} v(ret20)={v20} v(x20.xcmp.out)={v20}
-.nodeset v(x235.sn)={v235} v(ret235)={v235} v(x235.xcmp.out)={v235}
+* starting point near the balance, since each loop has 70 dB of DC gain
+.nodeset v(ibias)=0.85 v(vbn)=0.85
+.nodeset v(x20.sn)={v20} v(x235.sn)={v235}
+
+.options gmin=1e-15
 
 .control
-save v(ret20) v(ret235) v(x20.sn) v(x235.sn)
+save v(x20.sn) v(x20.azs) v.x20.vbrk#branch v(x235.sn) v(x235.azs) v.x235.vbrk#branch
 op
+
+* voltage, then current injection at each code
+alter v.x20.vbrk acmag = 1
+ac dec 20 1 10g
+alter v.x20.vbrk acmag = 0
+alter i.x20.iinj acmag = 1
+ac dec 20 1 10g
+alter i.x20.iinj acmag = 0
+alter v.x235.vbrk acmag = 1
+ac dec 20 1 10g
+alter v.x235.vbrk acmag = 0
+alter i.x235.iinj acmag = 1
 ac dec 20 1 10g
 
-* loop gain T = -return/injection; positive at DC for negative feedback
-let t20 = -v(ret20)/v(x20.sn)
-let t235 = -v(ret235)/v(x235.sn)
+* side A (switch) gives v_a = g v_b - za i, side B (SN) gives v_b = zb i
+* T = -g zb/(za + zb), positive at DC for negative feedback
+let ia = -ac1.v.x20.vbrk#branch
+let ib = -ac2.v.x20.vbrk#branch
+let va = ac1.v(x20.azs)
+let vb = ac1.v(x20.sn)
+let vc = ac2.v(x20.sn)
+let det = ia*vc - vb*ib
+let g = (ia*vc - va*ib)/det
+let za = vc/det
+let zb = vb/ia
+let t20 = -g*zb/(za + zb)
+let ia = -ac3.v.x235.vbrk#branch
+let ib = -ac4.v.x235.vbrk#branch
+let va = ac3.v(x235.azs)
+let vb = ac3.v(x235.sn)
+let vc = ac4.v(x235.sn)
+let det = ia*vc - vb*ib
+let g = (ia*vc - va*ib)/det
+let za = vc/det
+let zb = vb/ia
+let t235 = -g*zb/(za + zb)
+
 let dc20_db = db(t20[0])
 let dc235_db = db(t235[0])
 let sign20 = real(t20[0])

@@ -1,11 +1,11 @@
-comparator delay at 2 mV overdrive, late-decision overdrive and headroom
+comparator delay at 2 mV overdrive, late-decision overdrive, headroom and SN droop
 .include spice/block.spice
 
 .param lsb=3.90625m
-.param v20={1.2+20*lsb} v235={1.2+235*lsb}
+.param v0=1.2 v20={1.2+20*lsb} v235={1.2+235*lsb} v255={1.2+255*lsb}
 
 * pass flags and trip levels, set from the control block
-.param find=1 trial=0
+.param find=1 trial=0 hold=0
 .param trip20={v20} trip235={v235}
 
 * supplies, bias and references
@@ -32,16 +32,23 @@ CPD1 PD1 0 30f
 CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
-* autozero at 4 us of each 115 us segment, code 20 then code 235
-VAZ AZS 0 PWL(0 0 4u 0 4.005u {vdd} 8u {vdd} 8.005u 0
-+ 119u 0 119.005u {vdd} 123u {vdd} 123.005u 0)
+* autozero, closed from t = 0 so that SN is driven at the operating point
+* delay passes: code 20 until 8 us, code 235 from 119 to 123 us
+* droop pass: tap 0 until 8 us, tap 255 from 571 to 579 us
+VAZA AZA 0 PWL(0 {(1-hold)*vdd} 8u {(1-hold)*vdd} 8.005u 0
++ 119u 0 119.005u {(1-hold)*vdd} 123u {(1-hold)*vdd} 123.005u 0)
+VAZH AZS AZA PWL(0 {hold*vdd} 8u {hold*vdd} 8.005u 0
++ 571u 0 571.005u {hold*vdd} 579u {hold*vdd} 579.005u 0)
 RAZ AZS AZ 1k
-VAZB AZBS 0 PWL(0 {vdd} 4u {vdd} 4.005u 0 8u 0 8.005u {vdd}
-+ 119u {vdd} 119.005u 0 123u 0 123.005u {vdd})
+VAZB AZBX 0 {vdd}
+VAZBA AZBY AZBX PWL(0 {-(1-hold)*vdd} 8u {-(1-hold)*vdd} 8.005u 0
++ 119u 0 119.005u {-(1-hold)*vdd} 123u {-(1-hold)*vdd} 123.005u 0)
+VAZBH AZBS AZBY PWL(0 {-hold*vdd} 8u {-hold*vdd} 8.005u 0
++ 571u 0 571.005u {-hold*vdd} 579u {-hold*vdd} 579.005u 0)
 RAZB AZBS AZB 1k
 
-* RAMP is the sum of two sources, one per pass
-* first pass: two slow sweeps per code, 0.2 and 0.8 mV/us
+* RAMP is the sum of three sources, one per pass
+* find: two slow sweeps per code, 0.2 and 0.8 mV/us
 VRF RAMPS RMID PWL(
 + 0u {find*v20} 8.5u {find*v20} 8.52u {find*(v20-8m)} 10u {find*(v20-8m)}
 + 90u {find*(v20+8m)} 90.02u {find*(v20-8m)} 92u {find*(v20-8m)}
@@ -49,8 +56,8 @@ VRF RAMPS RMID PWL(
 + 115u {find*v235} 123.5u {find*v235} 123.52u {find*(v235-8m)} 125u {find*(v235-8m)}
 + 205u {find*(v235+8m)} 205.02u {find*(v235-8m)} 207u {find*(v235-8m)}
 + 227u {find*(v235+8m)} 227.02u {find*(v235-8m)} 229.98u {find*(v235-8m)})
-* second pass: 2 LSB below the trip for 2 us, then a step to the overdrive
-VRT RMID 0 PWL(
+* trial: 2 LSB below the trip for 2 us, then a step to the overdrive
+VRT RMID RLOW PWL(
 + 0u {trial*v20} 8.5u {trial*v20} 8.52u {trial*(trip20-2*lsb)}
 + 10.5u {trial*(trip20-2*lsb)} 10.52u {trial*(trip20+2.0m)} 12.5u {trial*(trip20+2.0m)} 12.52u {trial*(trip20-2*lsb)}
 + 14.5u {trial*(trip20-2*lsb)} 14.52u {trial*(trip20+1.6m)} 16.5u {trial*(trip20+1.6m)} 16.52u {trial*(trip20-2*lsb)}
@@ -69,6 +76,8 @@ VRT RMID 0 PWL(
 + 145.5u {trial*(trip235-2*lsb)} 145.52u {trial*(trip235+0.7m)} 147.5u {trial*(trip235+0.7m)} 147.52u {trial*(trip235-2*lsb)}
 + 149.5u {trial*(trip235-2*lsb)} 149.52u {trial*(trip235+0.5m)} 151.5u {trial*(trip235+0.5m)} 151.52u {trial*(trip235-2*lsb)}
 + 229.98u {trial*(trip235-2*lsb)})
+* hold: tap 0, then tap 255, each held for 560 us after autozero
+VRH RLOW 0 PWL(0 {hold*v0} 569u {hold*v0} 569.02u {hold*v255})
 RRAMP RAMPS RAMP 2k
 CLINE RAMP 0 4p
 
@@ -79,12 +88,17 @@ RUT UT 0 1meg
 * junction gmin of 1e-12 S drains a floating SN by 3 pA, far above its real leakage
 .options gmin=1e-15
 
+* The bias diode is fed by an ideal current source, so Newton can throw IBIAS far off
+* before the diode conducts. Start it near its level.
+.nodeset v(ibias)=0.85 v(vbn)=0.85
+
+* latches cleared and enabled, so that no latch node is left without a DC path
 XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
-+ LO LO LO LO LO LO LO LO LO LO LO LO HI COL RAMP LO VBN VBC VREFL VDDA VSS block
++ HI HI HI HI HI HI HI HI HI HI HI HI HI COL RAMP LO VBN VBC VREFL VDDA VSS block
 
 .control
 save v(ramp) v(xblk.wr) v(vdda) v(ut) v(xblk.xcmp.tail) v(xblk.xcmp.na) v(xblk.xcmp.nb)
-+ v(xblk.xcmp.nx) v(xblk.xcmp.out)
++ v(xblk.xcmp.nx) v(xblk.xcmp.out) v(xblk.sn)
 
 * trip level from two sweep rates
 * The lag behind a ramp of slope s grows as 1/sqrt(s), so the sweeps at s and 4s
@@ -200,5 +214,20 @@ let mg[5] = aznb - azout
 let vds_margin_az_v = vecmin(mg) - sat
 print mg
 print vds_margin_az_v
+alterparam trial = 0
+alterparam hold = 1
+reset
+
+* droop of the held SN over 560 us, RAMP still at the autozero tap
+tran 100n 1141u
+meas tran sn0a find v(xblk.sn) at=9u
+meas tran sn0b find v(xblk.sn) at=569u
+meas tran sn255a find v(xblk.sn) at=580u
+meas tran sn255b find v(xblk.sn) at=1140u
+let droop0_mv = (sn0b - sn0a)*1000
+let droop255_mv = (sn255b - sn255a)*1000
+let droop_mv = max(abs(droop0_mv), abs(droop255_mv))
+print droop0_mv droop255_mv
+print droop_mv
 .endc
 .end

@@ -9,13 +9,11 @@ KHABIT latch: one block writes a pattern and its complement, holds 300 us, reads
 
 * supplies, bias and references
 * The supplies ramp up from zero because no DC operating point converges with SN floating
-* behind the open autozero switch and the shifters' cross-coupled pairs undecided. Their
-* series resistance is kept at 1 mOhm: with 0.5 Ohm the run stalls on vdda when WR
-* switches after the long hold.
-VDDAS vdda_s 0 PWL(0 0 0.2u {vdd})
-RDDA vdda_s vdda 1m
-VDDLS vddl_s 0 PWL(0 0 0.2u {vddl})
-RDDL vddl_s vddl 1m
+* behind the open autozero switch and the shifters' cross-coupled pairs undecided. They
+* drive vdda and vddl directly: any series resistance there stalled the run when WR or
+* the read lines switched after the long hold.
+VDDA vdda 0 PWL(0 0 0.2u {vdd})
+VDDL vddl 0 PWL(0 0 0.2u {vddl})
 IBIAS vdda ibias 1u
 XBIAS ibias vbn vbc vdda 0 bias
 VREFLS vrefl_s 0 1.2
@@ -31,6 +29,9 @@ XLS AL Y YB VDDL VDDA VSS level_shifter
 .ends drive
 
 * sequencer stand-in at VDDL
+* Write slots are 3 us apart from 7 us (1011) and from 322 us (0100), reads 500 ns apart
+* from 318.5 us and 633.5 us. In each slot BITX turns to the complement 0.6 us after RAMP
+* rises and while WEN<p> is still high, so the bit is held by WR alone.
 VCLR0 clr0_s 0 PWL(0u 0 0.5u 0 0.51u {vddl} 1u {vddl} 1.01u 0 320.5u 0 320.51u {vddl} 320.75u
 + {vddl} 320.76u 0 635.5u 0 635.51u {vddl} 635.75u {vddl} 635.76u 0)
 VCLR1 clr1_s 0 PWL(0u 0 0.5u 0 0.51u {vddl} 1u {vddl} 1.01u 0 320.5u 0 320.51u {vddl} 320.75u
@@ -111,7 +112,7 @@ XPD1 pd1 0 photodiode
 XPD2 pd2 0 photodiode
 XPD3 pd3 0 photodiode
 
-* RAMP from the bench into the global line
+* RAMP into the global line, 50 mV below SN to write and 50 mV above to hold
 VRAMP ramp_s 0 PWL(0u {vmid} 6u {vmid} 6.02u {vwrite} 8.2u {vwrite} 8.22u {vhold} 9.5u {vhold}
 + 9.52u {vwrite} 11.2u {vwrite} 11.22u {vhold} 12.5u {vhold} 12.52u {vwrite} 14.2u {vwrite}
 + 14.22u {vhold} 15.5u {vhold} 15.52u {vwrite} 17.2u {vwrite} 17.22u {vhold} 321.5u {vhold}
@@ -126,7 +127,7 @@ CRAMP ramp 0 4p
 * readout. With RSEL<p> high, a row that holds 1 pulls COL back up once COL falls a
 * threshold below its stored level, which is the hardest case for reading a 1.
 XDWRO wro_s wro wrob vddl vdda 0 drive
-XDRDX vddl_s rdbx rdx vddl vdda 0 drive
+XDRDX vddl rdbx rdx vddl vdda 0 drive
 XO10 bitx wro wen0 clr0 rsel0 rdbx col vdda 0 bit_latch
 XO11 bitx wro wen1 clr1 rsel1 rdbx col vdda 0 bit_latch
 XO12 bitx wro wen2 clr2 rsel2 rdbx col vdda 0 bit_latch
@@ -163,7 +164,7 @@ CRSEL3 rsel3 0 20f
 CRDB rdb 0 20f
 
 .control
-save v(colbit) v(col) v(vddl) v(xblk.xl0.store) v(xblk.wr)
+save v(colbit) v(col) v(vddl) v(xblk.xl0.store)
 tran 100n 636u
 
 * COLBIT 250 ns into each read, 1011 then 0100

@@ -31,39 +31,58 @@ BUT UT 0 V=8.617333e-5*(temper+273.15)
 RUT UT 0 1meg
 
 * comparator at the trip point, loop closed at DC only
-.subckt cmpnet RAMP RET AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS
+* The inductor holds SN at the balance point of its own loop and leaves it floating at AC,
+* as in conversion.
+.subckt noisenet RAMP AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS
 IBIAS VDDA IBIAS 1u
 XBIAS IBIAS VBN VBC VDDA VSS bias
 XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
-XCMP RAMP SN RET AZ AZB WR VBN VBC VREFL VDDA VSS comparator
-XL0 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL1 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL2 LO WR LO LO LO HI COL VDDA VSS bit_latch
-XL3 LO WR LO LO LO HI COL VDDA VSS bit_latch
+XCMP RAMP SN AZS AZ AZB WR VBN VBC VREFL VDDA VSS comparator
+XL0 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL1 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL2 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL3 LO WR HI HI HI HI COL VDDA VSS bit_latch
 CWR WR VSS 5f
-LBRK RET SN 1e9
-XPIXR PD0 PD1 PD2 PD3 RET LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
-XCMPR RAMP RET RET LO HI WRR VBN VBC VREFL VDDA VSS comparator
-CWRR WRR VSS 9f
-.ends cmpnet
+LBRK AZS SN 1e9
+.ends noisenet
 
-* noise copy: SN floats at AC on its own capacitance, as in conversion
+* the same loop, broken at SN for AC by a series voltage or a current into SN
+.subckt loopnet RAMP AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS
+IBIAS VDDA IBIAS 1u
+XBIAS IBIAS VBN VBC VDDA VSS bias
+XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
+XCMP RAMP SN AZS AZ AZB WR VBN VBC VREFL VDDA VSS comparator
+XL0 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL1 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL2 LO WR HI HI HI HI COL VDDA VSS bit_latch
+XL3 LO WR HI HI HI HI COL VDDA VSS bit_latch
+CWR WR VSS 5f
+VBRK SN AZS 0 ac 0
+IINJ 0 SN 0 ac 0
+.ends loopnet
+
+* autozero closed, latches cleared
 VAZS AZS 0 {vdd}
 RAZ AZS AZ 1k
 VAZBS AZBS 0 0
 RAZB AZBS AZB 1k
+
+* noise copy
 VRN RSN 0 {vc} ac 1
 RRN RSN RAMPN 2k
 CLN RAMPN 0 4p
-XN RAMPN RETN AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS cmpnet
+XN RAMPN AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS noisenet
 
 * loop copy: crossover of the autozero loop and the capacitance of SN
 VRL RSL 0 {vc}
 RRL RSL RAMPL 2k
 CLL RAMPL 0 4p
-XL RAMPL RETL AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS cmpnet
-VINJ INJ 0 0 ac 1
-CINJ INJ XL.SN 1
+XL RAMPL AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS loopnet
+
+* The bias diodes are fed by ideal current sources, so Newton can throw their nodes far
+* off before they conduct. Start them, and SN, near their levels.
+.nodeset v(xn.ibias)=0.85 v(xn.vbn)=0.85 v(xl.ibias)=0.85 v(xl.vbn)=0.85
+.nodeset v(xn.sn)={vc} v(xl.sn)={vc}
 
 * kit check: a poly resistor and a fully-on switch must each give kT/C on 1 pF
 VCK CKS 0 1.2 ac 1
@@ -77,30 +96,51 @@ CMCK CKM 0 1p
 op
 let ktq = v(ut)*1.602177e-19
 
+* return ratio of the autozero loop, voltage then current injection
+alter v.xl.vbrk acmag = 1
 ac dec 20 1k 10g
-let tl = -v(retl)/v(xl.sn)
+alter v.xl.vbrk acmag = 0
+alter i.xl.iinj acmag = 1
+ac dec 20 1k 10g
+let ia = -ac1.v.xl.vbrk#branch
+let ib = -ac2.v.xl.vbrk#branch
+let va = ac1.v(xl.azs)
+let vb = ac1.v(xl.sn)
+let vc = ac2.v(xl.sn)
+let det = ia*vc - vb*ib
+let g = (ia*vc - va*ib)/det
+let za = vc/det
+let zb = vb/ia
+let tl = -g*zb/(za + zb)
 let gl = db(tl)
 meas ac fc when gl=0 fall=1
-let imag_inj = mag(i(vinj))
-meas ac isn find imag_inj at=1e6
-let csn_ff = abs(isn)/(2*pi*1e6)*1e15
+let ysn = imag(1/zb)
+meas ac ysn1 find ysn at=1e6
+let csn_ff = ysn1/(2*pi*1e6)*1e15
 let f_hi = fc*pi/2
 let f_lo = 1/(2*pi*510e-6)
 let ktc_mv = sqrt(op1.ktq/(csn_ff*1e-15))*1000
+set f_lo = "$&f_lo"
+set f_hi = "$&f_hi"
+set ktc_s = "$&ktc_mv"
+set csn_s = "$&csn_ff"
 
-noise v(xn.xcmp.out) VRN dec 20 $&ac1.f_lo $&ac1.f_hi
-let vin_mv = noise2.inoise_total*1000
+* Each analysis opens its own plot, so every result is kept as a string.
+noise v(xn.xcmp.out) VRN dec 20 $f_lo $f_hi
+let vin_mv = inoise_total*1000
+set vin_s = "$&vin_mv"
 
 noise v(ckr) VCK dec 20 1 1e12
-let res_ratio = noise4.onoise_total^2/(op1.ktq/1e-12)
+let res_ratio = onoise_total^2/(op1.ktq/1e-12)
+set res_s = "$&res_ratio"
 
 noise v(ckm) VCK dec 20 1 1e12
-let sw_ratio = noise6.onoise_total^2/(op1.ktq/1e-12)
+let sw_ratio = onoise_total^2/(op1.ktq/1e-12)
 
-let res_ratio = noise4.res_ratio
-let vin_mv = noise2.vin_mv
-let ktc_mv = ac1.ktc_mv
-let csn_ff = ac1.csn_ff
+let res_ratio = $res_s
+let vin_mv = $vin_s
+let ktc_mv = $ktc_s
+let csn_ff = $csn_s
 let vn_mv = sqrt(vin_mv^2 + ktc_mv^2)
 if res_ratio < 0.5 or res_ratio > 2 or sw_ratio < 0.5 or sw_ratio > 2
   echo "resistor or switch noise is not kT/C; the estimate cannot be trusted"

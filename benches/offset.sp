@@ -34,13 +34,14 @@ RSEL SELS SEL0 1k
 VSELB SELBS 0 PWL(0 {vdd} 256u {vdd} 256.02u 0)
 RSELB SELBS SELB0 1k
 
-* autozero at 4 us of each 85 us segment, taps 0, 128 and 255
+* autozero until 8 us of each 85 us segment, taps 0, 128 and 255
+* The first one starts closed, so that SN is driven at the operating point.
 VAZ AZS 0 PWL(
-+ 0u 0 4u 0 4.005u {vdd} 8u {vdd} 8.005u 0 89u 0 89.005u {vdd} 93u {vdd} 93.005u 0 174u 0
++ 0u {vdd} 8u {vdd} 8.005u 0 89u 0 89.005u {vdd} 93u {vdd} 93.005u 0 174u 0
 + 174.005u {vdd} 178u {vdd} 178.005u 0)
 RAZ AZS AZ 1k
 VAZB AZBS 0 PWL(
-+ 0u {vdd} 4u {vdd} 4.005u 0 8u 0 8.005u {vdd} 89u {vdd} 89.005u 0 93u 0 93.005u {vdd}
++ 0u 0 8u 0 8.005u {vdd} 89u {vdd} 89.005u 0 93u 0 93.005u {vdd}
 + 174u {vdd} 174.005u 0 178u 0 178.005u {vdd})
 RAZB AZBS AZB 1k
 
@@ -59,8 +60,13 @@ CLINE RAMP 0 4p
 * junction gmin of 1e-12 S drains a floating SN by 3 pA, far above its real leakage
 .options gmin=1e-15
 
+* The bias diode is fed by an ideal current source, so Newton can throw IBIAS far off
+* before the diode conducts. Start it near its level.
+.nodeset v(ibias)=0.85 v(vbn)=0.85
+
+* latches cleared and enabled, so that no latch node is left without a DC path
 XBLK PD0 PD1 PD2 PD3 VRST SEL0 LO LO LO SELB0 HI HI HI LO LO LO LO AZ AZB
-+ LO LO LO LO LO LO LO LO LO LO LO LO HI COL RAMP LO VBN VBC VREFL VDDA VSS block
++ HI HI HI HI HI HI HI HI HI HI HI HI HI COL RAMP LO VBN VBC VREFL VDDA VSS block
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
