@@ -7,6 +7,10 @@ autozero loop gain and phase margin of the comparator, codes 20 and 235
 VDD VDDA 0 {vdd}
 VGND VSS 0 0
 IBIAS VDDA IBIAS 1u
+* bias line to the pad, 1 pF
+* Without it IBIAS is a node of a few fF behind 35 kOhm, which stalls the solver at the
+* autozero edges.
+CIBIAS IBIAS 0 1p
 XBIAS IBIAS VBN VBC VDDA VSS bias
 VREFLS VREFLS 0 1.2
 RREFL VREFLS VREFL 1k

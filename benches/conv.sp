@@ -25,6 +25,7 @@ VRST vrst_s 0 PWL(0 0 0.5u 1.7)
 RRST vrst_s vrst 100
 IBIAS vdda ibias PWL(0 0 0.5u 1u)
 RIBIAS vdda ibias 1G
+CIBIAS ibias 0 1p
 
 * sequencer: synthesised gates, 8 MHz clock, reset released at 2 us
 .include build/rtl/conv_seq.xspice
@@ -46,7 +47,63 @@ aout [dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 bitx sel3 sel2 sel1 sel0 rstb3 rst
 + [d7l d6l d5l d4l d3l d2l d1l d0l bitxl sel3l sel2l sel1l sel0l rstb3l rstb2l rstb1l rstb0l
 + wen3l wen2l wen1l wen0l clr3l clr2l clr1l clr0l rsel3l rsel2l rsel1l rsel0l prenl az3l az2l az1l az0l
 + rdb3l rdb2l rdb1l rdb0l] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=10n t_fall=10n
+* control lines switch with the edges of kit cells
+.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n
+
+* step guard
+* A bridge posts a breakpoint where its edge starts but none where it ends, so the first
+* step after an edge can reach 0.1 tmax and take every shifter flip of that edge at once.
+* Newton then runs away through the DAC tree, and PSP's NaN is carried into every retry.
+* Each control line therefore gets delayed copies that mark 50 ps and 0.5 ns after its edge.
+.subckt edge_guard line
+aearly line early guard_early
+alate line late guard_late
+amark [early late] [mark_early mark_late] logic_out
+RMARKE mark_early 0 1meg
+RMARKL mark_late 0 1meg
+.ends edge_guard
+.model guard_early d_buffer rise_delay=50p fall_delay=50p
+.model guard_late d_buffer rise_delay=0.5n fall_delay=0.5n
+
+XGdac7 dac7 edge_guard
+XGdac6 dac6 edge_guard
+XGdac5 dac5 edge_guard
+XGdac4 dac4 edge_guard
+XGdac3 dac3 edge_guard
+XGdac2 dac2 edge_guard
+XGdac1 dac1 edge_guard
+XGdac0 dac0 edge_guard
+XGbitx bitx edge_guard
+XGsel3 sel3 edge_guard
+XGsel2 sel2 edge_guard
+XGsel1 sel1 edge_guard
+XGsel0 sel0 edge_guard
+XGrstb3 rstb3 edge_guard
+XGrstb2 rstb2 edge_guard
+XGrstb1 rstb1 edge_guard
+XGrstb0 rstb0 edge_guard
+XGwen3 wen3 edge_guard
+XGwen2 wen2 edge_guard
+XGwen1 wen1 edge_guard
+XGwen0 wen0 edge_guard
+XGclr3 clr3 edge_guard
+XGclr2 clr2 edge_guard
+XGclr1 clr1 edge_guard
+XGclr0 clr0 edge_guard
+XGrsel3 rsel3 edge_guard
+XGrsel2 rsel2 edge_guard
+XGrsel1 rsel1 edge_guard
+XGrsel0 rsel0 edge_guard
+XGpre_n pre_n edge_guard
+XGaz3 az3 edge_guard
+XGaz2 az2 edge_guard
+XGaz1 az1 edge_guard
+XGaz0 az0 edge_guard
+XGrdb3 rdb3 edge_guard
+XGrdb2 rdb2 edge_guard
+XGrdb1 rdb1 edge_guard
+XGrdb0 rdb0 edge_guard
+
 
 XSLICE d0l d1l d2l d3l d4l d5l d6l d7l bitxl sel0l sel1l sel2l sel3l rstb0l rstb1l rstb2l rstb3l
 + wen0l wen1l wen2l wen3l clr0l clr1l clr2l clr3l rsel0l rsel1l rsel2l rsel3l prenl az0l az1l az2l az3l

@@ -12,6 +12,10 @@ comparator delay at 2 mV overdrive, late-decision overdrive, headroom and SN dro
 VDD VDDA 0 {vdd}
 VGND VSS 0 0
 IBIAS VDDA IBIAS 1u
+* bias line to the pad, 1 pF
+* Without it IBIAS is a node of a few fF behind 35 kOhm, which stalls the solver at the
+* autozero edges.
+CIBIAS IBIAS 0 1p
 XBIAS IBIAS VBN VBC VDDA VSS bias
 VREFLS VREFLS 0 1.2
 RREFL VREFLS VREFL 1k
@@ -219,7 +223,7 @@ alterparam hold = 1
 reset
 
 * droop of the held SN over 560 us, RAMP still at the autozero tap
-tran 100n 1141u
+tran 20n 1141u
 meas tran sn0a find v(xblk.sn) at=9u
 meas tran sn0b find v(xblk.sn) at=569u
 meas tran sn255a find v(xblk.sn) at=580u

@@ -35,6 +35,7 @@ RUT UT 0 1meg
 * as in conversion.
 .subckt noisenet RAMP AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS
 IBIAS VDDA IBIAS 1u
+CIBIAS IBIAS VSS 1p $ bias line to the pad
 XBIAS IBIAS VBN VBC VDDA VSS bias
 XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
 XCMP RAMP SN AZS AZ AZB WR VBN VBC VREFL VDDA VSS comparator
@@ -49,6 +50,7 @@ LBRK AZS SN 1e9
 * the same loop, broken at SN for AC by a series voltage or a current into SN
 .subckt loopnet RAMP AZ AZB LO HI COL PD0 PD1 PD2 PD3 VRST VREFL VDDA VSS
 IBIAS VDDA IBIAS 1u
+CIBIAS IBIAS VSS 1p $ bias line to the pad
 XBIAS IBIAS VBN VBC VDDA VSS bias
 XPIX PD0 PD1 PD2 PD3 SN LO LO LO LO HI HI HI HI LO LO LO LO VRST VDDA VSS pixel_input
 XCMP RAMP SN AZS AZ AZB WR VBN VBC VREFL VDDA VSS comparator

@@ -8,6 +8,10 @@ comparator offset after autozero, pedestal by tap, and raw offset
 VDD VDDA 0 {vdd}
 VGND VSS 0 0
 IBIAS VDDA IBIAS 1u
+* bias line to the pad, 1 pF
+* Without it IBIAS is a node of a few fF behind 35 kOhm, which stalls the solver at the
+* autozero edges.
+CIBIAS IBIAS 0 1p
 XBIAS IBIAS VBN VBC VDDA VSS bias
 VREFLS VREFLS 0 1.2
 RREFL VREFLS VREFL 1k

@@ -28,8 +28,31 @@ Output polarity
    A starved inverter followed by one inverter gives WR = OUT, which closes the latch before
    the crossing. The chain has a third inverter, so WR = NOT OUT (design review, case 11).
 
+Bias filter
+   A 5 kOhm rppd between IBIAS and VBN filtered nothing beside the diode's own 35 kOhm, and its
+   model stalled the solver whenever a step threw IBIAS far off. A long NMOS in triode (about
+   200 kOhm) with the MIM on VBN replaces it.
+
+SN droop through the off PMOS switches (open)
+   Every off PMOS that touches SN with its gate at VDDA leaks about 0.9 pA per um of width at
+   ff_hot with SN at 1.2 V, and the leak scales with width and gate-to-SN voltage rather than
+   junction area. Minimum-width select devices and 80 fF on SN halved the droop, but it is still
+   3.97 mV over 560 us at ff_hot, tap 0 (delay bench, droop_mv), against a budget of 0.5 mV.
+   A real fix needs the off level of SELB and of the autozero PMOS gate about 0.6 to 1 V above
+   SN rather than at VDDA, which the present ports do not allow. It stays open.
+
 Simulation of the held sense node
 ---------------------------------
+
+Bias node thrown off by Newton
+   A 1 uA ideal source into the bias diode, whose node has a few fF behind 35 kOhm, let Newton
+   throw IBIAS far off ("trouble with node ibias"), and one offset sample failed its operating
+   point. The benches give IBIAS 1 pF of line capacitance and a .nodeset on IBIAS and VBN.
+
+Autozero loop gain with the loop closed
+   An open-loop replica of the comparator kept the operating point of the azloop bench from
+   converging at sf_cold. The loop now stays closed through a 0 V source, one AC run injects a
+   voltage and a second a current into SN, and the loop gain comes from both runs.
 
 gmin drained SN
    ngspice's default gmin of 1e-12 S across every junction drew about 3 pA from the floating
@@ -51,11 +74,26 @@ Cosimulated sequencer could not step back
    step back with the analog solver. The bench now runs the synthesised sequencer (Yosys, then
    tools/seq2xspice.py) as XSPICE gates, with the 8 MHz clock from an XSPICE oscillator.
 
-Bridge edges of 1 to 2 ns stalled the solver
-   With the digital-to-analog bridges at 1 or 2 ns edges, the step after an edge that flipped
-   several level shifters at once ran into "timestep too small" (conv bench at 2.06 us).
-   Bridges at 10 ns edges pass, and the kit buffer after each bridge gives the shifter its
-   real edge.
+Newton runaway through the DAC tree (partly open)
+   The conv bench died with "timestep too small" at control edges, at 2 to 19 us depending on
+   edge rate, tolerances and corner. The kit's PSP103 is loaded through OSDI without Newton
+   step limiting. When a level-shifter flip falls inside one large time step, the iterates run
+   away through the DAC's switch tree (nodes at -213 V by the eighth iteration, NaN by the
+   seventeenth), and ngspice retries the rejected step from that NaN iterate, so every retry
+   fails down to the minimum step. The large step comes from the bridges: a dac_bridge posts a
+   breakpoint where its edge starts but none where it ends, so the first step after an edge was
+   0.1 tmax. This was shown with a PSP103 build that prints every Newton iterate, on a deck of
+   one shifter driving the DAC. The control lines now switch with 0.5 ns edges, like the kit
+   cells that drive them, and each line drives a guard bridge that marks 50 ps and 0.5 ns after
+   its edges. The first 30 us then run at tt; at ss_cold the run still dies at 27.2 us, on an
+   event that is not a bridge edge. The same runaway ends one of the 30 offset samples.
+
+Cost of the whole conversion (open)
+   Each control event costs the slice 200 to 500 accepted time points at about 3.4 Newton
+   iterations each, and one iteration costs 13 to 20 ms, 85 % of it in evaluating about 1700
+   PSP and rppd devices (766 in the DAC). The first 30 us took 352 s at tt, so the 575 us
+   conversion with about 800 events needs several CPU hours against the plan's 15 minutes.
+   XSPICE also lowers trtol to 1 for the whole circuit, which doubles the cost on its own.
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
