@@ -5,7 +5,7 @@
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * pin filter, keeps bench and line noise off the VBN line
-* A long NMOS in triode gives about 200 kOhm, so the pole sits near 50 kHz. An rppd here
+* A long NMOS in triode gives about 200 kOhm, so with the gates on VBN the pole sits near 1 MHz. An rppd here
 * (5 kOhm) filtered nothing beside the diode's own 35 kOhm, and its model stalled the
 * solver whenever a step threw IBIAS far off.
 XMRF IBIAS VDDA VBN VSS sg13_hv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
