@@ -4,7 +4,8 @@ Design review
 The channel plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported faults they could
 show. A second reading of the plan added case 11. The table keeps each case, its fix and the
-run that covers it now.
+run that covers it. The conv bench does not finish a whole conversion yet (signoff/pending
+gives the reason), so a case that names conv is covered there only once it does.
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +76,15 @@ run that covers it now.
      - medium
      - The sequencer's clock stays inside d_cosim, each shifter has one bridge and one kit
        buffer, and the deck saves only supply currents and the digital output.
-     - CPU time of conv at tt and CI wall time, in the datasheet
+     - Timed at tt before the whole run: the first 30 us of conv took 352 s, so the whole
+       conversion needs hours. The case holds and stays open in signoff/pending (code rows)
    * - 10
      - 255 steps of 2 us plus eight plane gaps of 6 us give 558 us a pixel, not 510 us.
      - low
      - No return to tap 0 between planes, since CLR leaves the bit of the range below the first
        boundary. Gaps are 3 us in the four-row slice.
-     - conv timing (572 us from reset, 510 us of steps)
+     - The sequencer's gates alone in ngspice: 571 us from start to the last read, 510 us of
+       them in RAMP steps
    * - 11
      - A starved inverter followed by one normal inverter gives WR = OUT. With SN above RAMP,
        OUT is low and WR is low, so the latch is closed before the crossing and follows BITX
@@ -90,4 +93,5 @@ run that covers it now.
      - A third inverter after the starved stage and its follower gives WR = NOT OUT. The
        comparator's input polarity stays as in case 1. The added stage is counted in the delay
        and power budgets.
-     - conv at every corner (a wrong sense decodes garbage), delay
+     - delay (WR falls when RAMP crosses above SN) and latch (written while RAMP is below SN)
+       at every corner; conv once it finishes

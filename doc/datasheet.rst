@@ -1,0 +1,161 @@
+KHABIT converter channel: datasheet
+===================================
+
+KHABIT converts the four pixels of a 2 x 2 block to 8-bit Gray code with one subthreshold
+comparator and four one-bit dynamic latches. A global RAMP, from an 8-bit rppd string DAC and a
+Miller buffer, visits the boundaries of one Gray bit plane at a time in steps of 2 us, and a
+global BITX line carries the bit of the range below the next boundary. A latch stays transparent
+while its pixel's node is above RAMP, so it keeps the BITX value present when RAMP first passes
+the node. Between planes the latches are read onto the column, cleared, and reopened. The TEST
+pin forces each block's input node from RAMP through the autozero path, so a tester converts
+known codes without light.
+
+Every figure below is from the schematic (no layout is drawn yet) and names the run that made
+it. "CI run" is `.ci/run` in a fresh clone at commit 694b242 (`signoff run
+signoff/khabit.toml`, verdict OPEN).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Analog supply VDDA
+     - 3.0 to 3.6 V
+   * - Logic supply VDDL
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Input range (VREFL to VREFH)
+     - 1.2 to 2.2 V, 1 LSB = 3.906 mV
+   * - Bias current IBIAS
+     - 1 uA, from outside
+   * - Clock
+     - 8 MHz (125 ns)
+
+Block ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Level
+     - Function
+   * - PD0 to PD3
+     - analog
+     - photodiode nodes
+   * - VRST
+     - analog
+     - reset level of the photodiodes, at most 2.1 V
+   * - SEL0..3, SELB0..3
+     - VDDA logic
+     - CMOS select of a pixel onto SN
+   * - RSTB0..3
+     - VDDA logic
+     - PMOS reset of a photodiode to VRST, low active
+   * - AZ, AZB
+     - VDDA logic
+     - autozero of the row's comparator onto SN
+   * - WEN0..3, CLR0..3, RSEL0..3
+     - VDDA logic
+     - latch write enable, clear and read select
+   * - RDB
+     - VDDA logic
+     - row read line, pulled low to read
+   * - COL
+     - analog
+     - precharged column line
+   * - RAMP, BITX
+     - analog, VDDA logic
+     - global ramp and bit line
+   * - VBN, VBC, VREFL
+     - analog
+     - bias and reference lines
+   * - VDDA, VSS
+     - supply
+     -
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Comparator delay at 2 mV overdrive, ss_cold
+     - 0.586 us
+     - at most 1 us
+     - CI run, delay
+   * - Least overdrive that decides by 1.875 us, ss_cold
+     - 0.7 mV
+     - design target 1.3 mV
+     - CI run, delay
+   * - Smallest VDS margin in the comparator at code 235, ss_cold
+     - 0.101 V
+     - design contract 0.1 V
+     - CI run, delay
+   * - Input-referred noise, .noise estimate plus kT/C (worst, ff_hot)
+     - 0.688 mV
+     - at most 1.0 mV
+     - CI run, noise
+   * - Autozero loop phase margin (worst, ss_cold)
+     - 92.4 deg
+     - at least 45 deg
+     - CI run, azloop
+   * - Offset sigma after autozero, 29 of 30 seeded samples at tt
+     - 0.56 mV
+     - at most 4 mV (stretch 2 mV)
+     - CI run, offset
+   * - Offset sigma before autozero, same samples
+     - 5.6 mV
+     - reported
+     - CI run, offset
+   * - Autozero pedestal at taps 0, 128 and 255, mean of the samples at tt
+     - +0.09, -0.70, +2.27 mV
+     - design window -1 to +3 mV
+     - CI run, offset
+   * - Ramp buffer error 1 us after a 128 LSB step (worst, fs_hot)
+     - 0.017 LSB
+     - at most 0.5 LSB
+     - CI run, rbuf
+   * - Ramp buffer supply current (worst, ff_hot)
+     - 38.6 uA
+     - at most 60 uA
+     - CI run, rbuf
+   * - Ramp buffer phase margin with 4 pF (worst, ff_hot)
+     - 66.5 deg
+     - at least 45 deg
+     - CI run, rbuf
+   * - Latch pattern errors after a 300 us hold, every corner
+     - 0
+     - 0
+     - CI run, latch
+   * - Power per block
+     - not measured
+     - at most 7 uW
+     - conv does not finish (below)
+
+The forced codes 20, 85, 170 and 235 are not measured yet. The whole-slice conversion bench
+runs about 5 us of simulated time per CPU minute, so the 575 us conversion needs hours, and at
+ss_cold and sf_cold a Newton runaway through the DAC tree still ends the run early. The design
+notes give the mechanism. Two figures found by hand runs miss their design budgets at ff_hot:
+SN droops 3.97 mV over 560 us at tap 0 (budget 0.5 mV), and the pedestal at tap 255 is +3.9 to
++4.7 mV (window -1 to +3 mV). Both stand in signoff/pending.
+
+Conversion timing
+-----------------
+
+In TEST each row is forced in 8.5 us: the DAC settles at the row's code for 4 us, AZ is high for
+4 us, and RAMP stays still 0.5 us while the switch opens. Then each of the eight planes takes its
+steps of 2 us (1 step in plane 7, 128 in plane 0), BITX changes 125 ns before each step, and a
+3 us gap reads the four rows, clears the latches and reopens them with RAMP already at the next
+plane's first boundary. The sequencer's gates alone in ngspice take 571 us from start to the
+last read, 510 us of them in RAMP steps.
+
+No curves are plotted yet. They follow the whole conversion run.
