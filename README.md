@@ -90,7 +90,7 @@ under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last l
 | Folder | Contents |
 |---|---|
 | spice/ | One SPICE subcircuit a block, and the block and slice levels above |
-| benches/ | ngspice benches, the photodiode bench model and the bench's sequencer wrapper |
+| benches/ | ngspice benches, the photodiode bench model, the conv bench's sequencer wrapper and the sequencer's reset test |
 | rtl/ | The sequencer in SystemVerilog |
 | khabit/ | Python measurements: Gray decoding and the conv bench's decode |
 | tools/ | Generators: the ramp DAC netlist, the sequencer's XSPICE netlist, this README's table |
