@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit 694b242, verdict OPEN.
+From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit 8a08052, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | Model's code for forced code 170, typical | at least 168, at most 172 |  |  |  |  |  | not measured |
 | Model's code for forced code 235, typical | at least 233, at most 237 |  |  |  |  |  | not measured |
 | Sequencer bench failures (self-checking, around the model) | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
