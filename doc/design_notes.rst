@@ -91,7 +91,7 @@ Newton runaway through the DAC tree (partly open)
 Cost of the whole conversion (open)
    Each control event costs the slice 200 to 500 accepted time points at about 3.4 Newton
    iterations each, and one iteration costs 13 to 20 ms, 85 % of it in evaluating about 1700
-   PSP and rppd devices (766 in the DAC). A hand run of the first 60 us of the conv deck at tt
+   PSP and rppd devices (766 in the DAC). A run of the first 60 us of the conv deck at tt, outside CI,
    (the forcing of all four rows and the first two planes) took 876 s, 58,361 iterations over
    12,488 accepted and 4,728 rejected points, and the plane gaps with their row reads were the
    costliest stretches. The 575 us conversion therefore projects to about 2.3 CPU hours at tt,

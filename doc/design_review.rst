@@ -1,11 +1,11 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan. They worked concrete cases by hand and reported faults they could
-show. A second reading of the plan added case 11. The table keeps each case, its fix and the
-run that covers it. The conv bench does not finish a whole conversion yet (signoff/pending
-gives the reason), so a case that names conv is covered there only once it does.
+The channel plan was reviewed against the specification before any circuit was drawn.
+Concrete cases were worked through the plan by calculation, and only faults shown with a
+failing case were kept. A second reading of the plan added case 11. The table keeps each case,
+its fix and the run that covers it. The conv bench does not finish a whole conversion yet
+(signoff/pending gives the reason), so a case that names conv is covered there only once it does.
 
 .. list-table::
    :header-rows: 1
