@@ -95,3 +95,41 @@ its fix and the run that covers it. The conv bench does not finish a whole conve
        and power budgets.
      - delay (WR falls when RAMP crosses above SN) and latch (written while RAMP is below SN)
        at every corner; conv once it finishes
+
+Review of the first landing
+---------------------------
+
+The landed channel was read netlist by netlist and its conv bench was run outside CI. The two
+cases below concern the cost of that bench. The other cases of that review (SN droop, the
+pedestal at ff_hot, SN following RAMP, the offset sample that stops, the autozero headroom,
+the latch bench's start, the delay at ff_hot and the floating photodiodes in normal mode) are
+not addressed yet and stand in signoff/pending where they name a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - conv at tt with the landed settings ran to its end outside CI in 123 CPU minutes and
+       decoded the four codes exactly, but CI stops it after 10 minutes, and at ss_cold and
+       sf_cold it ends early in "timestep too small".
+     - high
+     - Not fixed. The ends were traced to fast flips at the end of constant-current ramps (the
+       shunt gate at an autozero opening, a comparator flipping after a large RAMP move, the
+       starved inverter's pull-up), where the kit's PSP103 has no Newton limiting. The bench
+       now starts from a solved operating point and marks small steps after those events,
+       which carries it further at every corner but not to its end.
+     - conv at every corner in CI (the code rows stay in signoff/pending); Design notes,
+       section Whole-slice conversion bench; the recorded attempts on the whole conversion
+   * - 22
+     - 30 CPU minutes buy about 35,000 points, and the measured event costs add up to more.
+     - medium
+     - Measured with large steps between events: a RAMP step costs 100 to 190 points and a
+       plane gap 800 to 1300, at about seven Newton iterations a point, so the conversion
+       needs 100 CPU minutes or more a corner. The budget is not met.
+     - Design notes, entry Cost of the whole conversion
