@@ -11,8 +11,8 @@ pin forces each block's input node from RAMP through the autozero path, so a tes
 known codes without light.
 
 Every figure below is from the schematic (no layout is drawn yet) and names the run that made
-it. "CI run" is `.ci/run` in a fresh clone at commit 8a08052 (`signoff run
-signoff/khabit.toml`, verdict OPEN).
+it. "CI run" is `.ci/run` in a fresh clone at commit 039ae78 (`signoff run
+signoff/khabit.toml`, verdict OPEN), whose block figures equal those of the run at 8a08052.
 
 Operating conditions
 --------------------
