@@ -40,7 +40,8 @@ the whole slice at reltol 1e-3, xtrtol 7, from a solved operating point, outside
      - 9.1
    * - both the first-inverter and the output triggers (the committed bench)
      - tt 72.2 us, ss_cold 91.2 us; sf_cold, ff_hot and fs_hot past 90 us when stopped after
-       24 CPU minutes
+       24 CPU minutes. In the CI run at 039ae78: sf_cold 103.2 us, fs_hot 158.3 us, ff_hot
+       at the 30-minute limit
      - 13.1 to 15.0
    * - one guard mark at 0.5 ns, or three at 0.5, 1.5 and 4 ns
      - sf_cold 2.13 us, tt 19.13 us
