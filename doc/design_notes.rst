@@ -107,8 +107,8 @@ Fast flips at the end of constant-current ramps (open)
    autozero opening, buffer slew, row read and latch clear, and while any comparator's first
    inverter is between its levels, a gated ring oscillator marks a breakpoint every 10 ns.
    That carries the run further at every corner but not to its end: in the CI run at 039ae78
-   it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us at fs_hot, and
-   reaches its 30 minutes at ff_hot. The lasting fix is in the
+   it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us at fs_hot (planes 4
+   to 2, not examined node by node), and reaches its 30 minutes at ff_hot. The lasting fix is in the
    circuit: limit the pull-up current of the shunt gate, and that of the comparator's first
    inverter to a little above its 0.1 uA pull-down so that its trip point stays, so that no
    high-impedance node of the comparator snaps. Delay, offset and the autozero loop must then
