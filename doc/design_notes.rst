@@ -89,8 +89,8 @@ Newton runaway through the DAC tree (partly open)
    third row's DAC move (tt, 19.13 us), in runs outside CI.
 
 Fast flips at the end of constant-current ramps (open)
-   Once the bridge edges were guarded, every run outside CI that stopped early stopped at the
-   end of a ramp driven by a constant current. Such a ramp is linear, so its truncation error
+   Once the bridge edges were guarded, each early end that was examined node by node (five runs
+   outside CI) came at the end of a ramp driven by a constant current. Such a ramp is linear, so its truncation error
    is zero and the step grows to 20 to 200 ns. The node it drives then snaps within a few ns
    inside one step, and Newton fails as above. Runs that saved every node up to the failure
    showed three cases. At an autozero opening GN falls at 0.1 uA, and the shunt gate SHG, held

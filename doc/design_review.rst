@@ -119,7 +119,7 @@ not addressed yet and stand in signoff/pending where they name a figure.
        decoded the four codes exactly, but CI stops it after 10 minutes, and at ss_cold and
        sf_cold it ends early in "timestep too small".
      - high
-     - Not fixed. The ends were traced to fast flips at the end of constant-current ramps (the
+     - Not fixed. The ends examined were traced to fast flips after constant-current ramps (the
        shunt gate at an autozero opening, a comparator flipping after a large RAMP move, the
        starved inverter's pull-up), where the kit's PSP103 has no Newton limiting. The bench
        now starts from a solved operating point and marks small steps after those events,
