@@ -89,43 +89,45 @@ Newton runaway through the DAC tree (partly open)
    third row's DAC move (tt, 19.13 us), in runs outside CI.
 
 Fast flips at the end of constant-current ramps (open)
-   Once the bridge edges were guarded, each early end that was examined node by node (five runs
-   outside CI) came at the end of a ramp driven by a constant current. Such a ramp is linear, so its truncation error
-   is zero and the step grows to 20 to 200 ns. The node it drives then snaps within a few ns
-   inside one step, and Newton fails as above. Runs that saved every node up to the failure
-   showed three cases. At an autozero opening GN falls at 0.1 uA, and the shunt gate SHG, held
-   low by an NMOS on GN and pulled up by a weak PMOS, rises from 0 to 2.5 V in about 20 ns once
-   GN passes the NMOS threshold (ss_cold at the reset release, fs_hot at row 3's opening). After a large DAC move RAMP slews at the buffer's constant sink current, and a
-   comparator whose SN it crosses flips within one step (sf_cold, 37.02 us). When a comparator
-   flips back, the weak PMOS of its starved inverter lifts N1 from 0 to VDDA in about a ns, and
-   Newton fails there even with steps under 2 ns (ff_hot, 48.99 us).
+   Once the bridge edges were guarded, each early end that was examined node by node (six runs
+   outside CI) came at the end of a ramp driven by a constant current. Such a ramp is linear,
+   so its truncation error is zero and the step grows to 20 to 200 ns. The node it drives then
+   snaps within a few ns inside one step, and Newton fails as above. The saved nodes showed
+   three cases. At an autozero opening GN falls at 0.1 uA, and the shunt gate SHG, held low by
+   an NMOS on GN and pulled up by a weak PMOS, rises from 0 to 2.5 V in about 20 ns once GN
+   passes the NMOS threshold (ss_cold at the reset release, fs_hot at row 3's opening). After a
+   large DAC move RAMP slews at the buffer's constant sink current, and a comparator whose SN
+   it crosses flips within one step (sf_cold, 37.02 us). When a comparator flips back, the weak
+   PMOS of its starved inverter lifts N1 from 0 to VDDA in about a ns, and Newton fails there
+   even with steps under 2 ns (ff_hot, 48.99 us).
    A deck of one block with its drivers and an ideal RAMP reproduces the autozero case, so a
-   fix can be counted over 12 runs with the AZ edges shifted from run to run. At tt with a
-   1 us maximum step, 7 of 12 runs fail as drawn, none with 20 fF on SHG, and with a 200 ns
-   maximum step 5 of 12 fail as drawn against 2 of 12 with SHG pulled up through a 25 nA
-   source. The bench now starts from a solved operating point, and for a while after each
-   autozero opening, buffer slew, row read and latch clear, and while any comparator's first
-   inverter is between its levels, a gated ring oscillator marks a breakpoint every 10 ns.
-   That carries the run further at every corner but not to its end: in the CI run at 039ae78
-   it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us at fs_hot (planes 4
-   to 2, not examined node by node), and reaches its 30 minutes at ff_hot. The lasting fix is in the
-   circuit: limit the pull-up current of the shunt gate, and that of the comparator's first
-   inverter to a little above its 0.1 uA pull-down so that its trip point stays, so that no
-   high-impedance node of the comparator snaps. Delay, offset and the autozero loop must then
-   be rechecked at every corner.
+   fix can be counted over 12 runs with the AZ edges shifted from run to run. At tt with a 1 us
+   maximum step, 7 of 12 runs fail as drawn and none with 20 fF on SHG. With a 200 ns maximum
+   step 5 of 12 fail as drawn against 2 of 12 with SHG pulled up through a 25 nA source. The
+   bench now starts from a solved operating point, and for a while after each autozero opening,
+   buffer slew, row read, latch clear and crossing of a comparator's output through 1.8 V, and
+   while a comparator's first inverter is between its levels, a gated ring oscillator marks a
+   breakpoint every 10 ns. That carries the run further at every corner but not to its end. In
+   the CI run at 039ae78 it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us
+   at fs_hot (planes 4 to 2, not examined node by node), and reaches its 30 minutes at ff_hot.
+   The lasting fix is in the circuit. The pull-up current of the shunt gate, and that of the
+   comparator's first inverter, must be limited (the latter to a little above its 0.1 uA
+   pull-down, so that its trip point stays), so that no high-impedance node of the comparator
+   snaps.
+   Delay, offset and the autozero loop must then be rechecked at every corner.
 
 Cost of the whole conversion (open)
-   One Newton iteration of the slice costs 15 to 18 ms, 80 % of it in evaluating about 1700
-   PSP and rppd devices. With the guards and trains above, a RAMP step of 2 us costs 100 to
-   190 accepted points and a plane gap with its four row reads 800 to 1300, at five to seven
-   iterations a point as ngspice counts them, which is 10 to 15 CPU s for each us simulated
-   (runs outside CI at tt, ss_cold and sf_cold over their first 72 to 91 us). The whole
-   580 us would take 100 CPU minutes or more a corner against the budget of 30. Most of the
-   55 points of a control event fall in the 8 ns that the six guard marks cover, yet two marks
-   instead of six saved only a twentieth of the total. The gated trains cost about four points
-   a breakpoint, because ngspice restarts at a tenth of the gap after every breakpoint. Earlier
-   runs of the first 50 us found that a relative tolerance of 1e-3 with trtol 7 halves the cost
-   and moves SN by at most 0.3 mV against 1e-4 with trtol 1, and the bench keeps both.
+   One Newton iteration of the slice costs 15 to 18 ms, 80 % of it in evaluating about 1700 PSP
+   and rppd devices. With the guards and trains above, a RAMP step of 2 us costs 100 to 190
+   accepted points and a plane gap with its four row reads 800 to 1300, at about seven
+   iterations a point as ngspice counts them. That is 9 to 15 CPU s for each us simulated (runs
+   outside CI at every corner over their first 49 to 91 us), so the whole 580 us would take 100
+   CPU minutes or more a corner against the budget of 30. Most of the 55 points of a control
+   event fall in the 8 ns that the six guard marks cover, yet two marks instead of six saved
+   only a twentieth of the total. The gated trains cost about four points a breakpoint, because
+   ngspice restarts at a tenth of the gap after every breakpoint. Earlier runs of the first
+   50 us found that a relative tolerance of 1e-3 with trtol 7 halves the cost and moves SN by at
+   most 0.3 mV against 1e-4 with trtol 1, and the bench keeps both.
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
