@@ -110,11 +110,12 @@ Fast flips at the end of constant-current ramps (open)
    breakpoint every 10 ns. That carries the run further at every corner but not to its end. In
    the CI run at 039ae78 it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us
    at fs_hot (planes 4 to 2, not examined node by node), and reaches its 30 minutes at ff_hot.
-   The lasting fix is in the circuit. The pull-up current of the shunt gate, and that of the
-   comparator's first inverter, must be limited (the latter to a little above its 0.1 uA
-   pull-down, so that its trip point stays), so that no high-impedance node of the comparator
-   snaps.
-   Delay, offset and the autozero loop must then be rechecked at every corner.
+   The next fix to try is in the circuit: limit the pull-up current of the shunt gate, and that
+   of the comparator's first inverter to a little above its 0.1 uA pull-down so that its trip
+   point stays, so that no high-impedance node of the comparator snaps. A first whole-slice run
+   with both limits (25 nA and about 0.2 uA from VBC) ended earlier at ss_cold (53 us), so the
+   limits alone do not suffice. Delay, offset and the autozero loop must be rechecked at every
+   corner before such a change lands.
 
 Cost of the whole conversion (open)
    One Newton iteration of the slice costs 15 to 18 ms, 80 % of it in evaluating about 1700 PSP

@@ -49,7 +49,14 @@ in 8 ns) and at the DAC move after the forcing at sf_cold (37.02 us). Placing th
 between the weak PMOS and the supply first dumped its node's charge onto SHG, so the source
 sits between the PMOS and SHG.
 
+Both pull-ups were then limited together in the whole slice with the committed bench: SHG
+through a 25 nA PMOS source on VBC, and the first inverter's weak PMOS through a PMOS source of
+about 0.2 uA on VBC, above the 0.1 uA pull-down so that the trip point stays. At ss_cold that run
+ended at 53.2 us (the comparator as drawn ends at 91.2 us). At tt and ff_hot it had not ended
+when stopped after 30 CPU minutes.
+
 Result: a slower SHG removes most failures at the autozero openings but not the comparator
-flips after large RAMP moves. The change was taken back, because the lasting fix also needs
-the pull-up of the first inverter, and both must be rechecked in the delay, offset and
-autozero-loop benches at every corner before they land.
+flips after large RAMP moves, and limiting both pull-ups ends earlier at ss_cold. At tt the
+committed comparator ends at 72.2 us after about 16 CPU minutes, so the limited pull-ups carry
+that corner further, but not to its end within the budget. The changes were taken back; any
+of them must pass the delay, offset and autozero-loop benches at every corner before it lands.
