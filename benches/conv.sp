@@ -196,8 +196,7 @@ atrain_osc [rst_n train_back] train_clock train_nand
 .model train_nand d_nand rise_delay=10n fall_delay=10n
 atrain_back train_clock train_back train_loop
 .model train_loop d_buffer rise_delay=1p fall_delay=1p
-atrain_gate [window train_clock] train train_and
-.model train_and d_and rise_delay=1p fall_delay=1p
+atrain_gate [window train_clock] train window_and
 atrain_mark [train] [train_mark] train_bridge
 .model train_bridge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 RTRAIN train_mark 0 1meg
