@@ -144,10 +144,11 @@ Performance
 The forced codes 20, 85, 170 and 235 are not measured yet, because the whole-slice conversion
 bench does not reach its end. In the CI run it stops at 72 to 158 us (planes 4 to 2) at four
 corners and reaches its 30 minutes at ff_hot. The ends examined node by node in runs outside CI
-were fast flips in a comparator after a ramp driven by a constant current. It costs 9 to 15 CPU s for each simulated us, so the 580 us conversion
-would need 100 CPU minutes or more a corner. The design notes give the mechanism and the next
-fix. Two figures from runs outside CI miss their design budgets at ff_hot: SN droops 3.97 mV over 560 us at tap 0 (budget 0.5 mV), and the pedestal at
-tap 255 is +3.9 to +4.7 mV (window -1 to +3 mV). Both stand in signoff/pending.
+were fast flips in a comparator after a ramp driven by a constant current. It costs 9 to 15 CPU
+s for each simulated us, so the 580 us conversion would need 100 CPU minutes or more a corner.
+The design notes give the mechanism and the next fix. Two figures from runs outside CI miss
+their design budgets at ff_hot: SN droops 3.97 mV over 560 us at tap 0 (budget 0.5 mV), and the
+pedestal at tap 255 is +3.9 to +4.7 mV (window -1 to +3 mV). Both stand in signoff/pending.
 
 Conversion timing
 -----------------

@@ -86,7 +86,8 @@ Newton runaway through the DAC tree (partly open)
    one shifter driving the DAC. The control lines now switch with 0.5 ns edges, like the kit
    cells that drive them, and each line drives guard bridges that mark 50 ps to 8 ns after its
    edges. Without the 50 ps mark the run dies at the reset release (sf_cold, 2.13 us) and at the
-   third row's DAC move (tt, 19.13 us), in runs outside CI.
+   third row's DAC move (tt, 19.13 us), in runs outside CI. The same runaway ends one of the
+   30 offset samples.
 
 Fast flips at the end of constant-current ramps (open)
    Once the bridge edges were guarded, each early end that was examined node by node (six runs
