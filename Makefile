@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ pytest signoff test clean
+.PHONY: all rtl typ flow pytest signoff test clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ build/rtl/conv_seq.xspice: build/rtl/conv_seq.json tools/seq2xspice.py
 # one whole conversion at typical
 typ: rtl
 	$(SIGNOFF) sim signoff/khabit.toml conv --corner tt
+
+# the sequencer through the stock OpenROAD flow (ihp-sg13g2), in build/flow; prints its three figures
+flow:
+	$(PYTHON) flow/run_flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
