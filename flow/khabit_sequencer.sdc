@@ -1,5 +1,4 @@
-# KHABIT sequencer: one clock, 8 MHz. Read by the ORFS flow (flow/config.mk) at every stage and
-# again after the clock tree (flow/post_cts.tcl, with ::clock_tree_built set).
+# KHABIT sequencer constraints
 
 set clk_period 125.0
 

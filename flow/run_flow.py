@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Run the KHABIT sequencer through the stock ORFS flow (ihp-sg13g2) and print its three figures.
-
-The flow runs out of tree from $FLOW_HOME with flow/config.mk, in $SIGNOFF_DIR (build/flow when run
-by hand), with 2 threads. The figures come from the flow's own outputs:
-
-    setup_slack_ns    finish__timing__setup__ws in logs/.../6_report.json, checked against
-                      'worst slack max' in reports/.../6_finish.rpt
-    hold_slack_ns     finish__timing__hold__ws in the same json, checked against the least slack
-                      of the min-delay paths (one a path group) in 6_finish.rpt
-    route_violations  detailedroute__route__drc_errors in logs/.../5_2_route.json, checked against
-                      the last 'Number of violations' line of 5_2_route.log
-
-Both Liberty corners (slow, fast) must have been read for the final report, and the final SDC must
-carry the 5 % derates. Anything missing, unparsed or failed exits non-zero with no figure printed.
-"""
+"""The sequencer through the stock ORFS flow (ihp-sg13g2): setup and hold slack and route violations."""
 
 import json
 import math
