@@ -1,8 +1,13 @@
-comparator offset after autozero, pedestal by tap, and raw offset
+comparator offset after one autozero at tap 128, and raw offset
 .include spice/block.spice
 
+* The pedestal at taps 0, 128 and 255 is the pedestal bench's. This bench runs once for each
+* mismatch sample, so it holds one autozero and one trip: the autozero starts closed at the
+* operating point, the switch opens at 1 us, two sweeps read the trip, and then pixel 0
+* drives SN for the raw trip.
+
 .param lsb=3.90625m
-.param v0=1.2 v128={1.2+128*lsb} v255={1.2+255*lsb}
+.param v128={1.2+128*lsb}
 
 * supplies, bias and references
 VDD VDDA 0 {vdd}
@@ -32,37 +37,33 @@ CPD1 PD1 0 30f
 CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
-* pixel 0 is selected for the raw trip only, after the three autozero segments
-VSEL SELS 0 PWL(0 0 256u 0 256.02u {vdd})
+* pixel 0 is selected for the raw trip only, after the autozero sweeps
+VSEL SELS 0 PWL(0 0 74u 0 74.02u {vdd})
 RSEL SELS SEL0 1k
-VSELB SELBS 0 PWL(0 {vdd} 256u {vdd} 256.02u 0)
+VSELB SELBS 0 PWL(0 {vdd} 74u {vdd} 74.02u 0)
 RSELB SELBS SELB0 1k
 
-* autozero until 8 us of each 85 us segment, taps 0, 128 and 255
-* The first one starts closed, so that SN is driven at the operating point.
-VAZ AZS 0 PWL(
-+ 0u {vdd} 8u {vdd} 8.005u 0 89u 0 89.005u {vdd} 93u {vdd} 93.005u 0 174u 0
-+ 174.005u {vdd} 178u {vdd} 178.005u 0)
+* autozero at tap 128, closed from t = 0 so that SN is driven at the operating point,
+* open from 1 us
+VAZ AZS 0 PWL(0u {vdd} 1u {vdd} 1.005u 0)
 RAZ AZS AZ 1k
-VAZB AZBS 0 PWL(
-+ 0u 0 8u 0 8.005u {vdd} 89u {vdd} 89.005u 0 93u 0 93.005u {vdd}
-+ 174u {vdd} 174.005u 0 178u 0 178.005u {vdd})
+VAZB AZBS 0 PWL(0u 0 1u 0 1.005u {vdd})
 RAZB AZBS AZB 1k
 
-* two sweeps per tap at 0.4 and 1.6 mV/us, then the raw trip at 2 and 8 mV/us
+* RAMP still for 0.5 us while the switch opens, then two sweeps at 0.4 and 1.6 mV/us,
+* then the raw trip at 2 and 8 mV/us; the run ends at the top of the last sweep
 VRAMP RAMPS 0 PWL(
-+ 0u {v0} 8.5u {v0} 8.52u {v0-10m} 10u {v0-10m} 65u {v0+12m} 65.02u {v0-10m} 67u {v0-10m}
-+ 80.75u {v0+12m} 80.77u {v0-10m} 84.98u {v0-10m} 85u {v128} 93.5u {v128} 93.52u {v128-10m}
-+ 95u {v128-10m} 150u {v128+12m} 150.02u {v128-10m} 152u {v128-10m} 165.75u {v128+12m}
-+ 165.77u {v128-10m} 169.98u {v128-10m} 170u {v255} 178.5u {v255} 178.52u {v255-10m}
-+ 180u {v255-10m} 235u {v255+12m} 235.02u {v255-10m} 237u {v255-10m} 250.75u {v255+12m}
-+ 250.77u {v255-10m} 254.98u {v255-10m} 255u {v128-40m} 260u {v128-40m} 300u {v128+40m}
-+ 300.02u {v128-40m} 302u {v128-40m} 312u {v128+40m} 312.02u {v128-40m})
++ 0u {v128} 1.5u {v128} 1.52u {v128-10m} 3u {v128-10m} 58u {v128+12m} 58.02u {v128-10m}
++ 60u {v128-10m} 73.75u {v128+12m} 73.77u {v128-40m} 76u {v128-40m} 116u {v128+40m}
++ 116.02u {v128-40m} 118u {v128-40m} 128u {v128+40m})
 RRAMP RAMPS RAMP 2k
 CLINE RAMP 0 4p
 
 * junction gmin of 1e-12 S drains a floating SN by 3 pA, far above its real leakage
-.options gmin=1e-15
+* At the project's reltol of 1e-4 the charge that the opening switch leaves on SN depends on
+* the time steps taken: the same sample read -0.36 or -0.08 mV after different histories.
+* At 1e-6 it reads within 0.01 mV of 1e-7 and of a 2 ns maximum step, for a quarter more time.
+.options gmin=1e-15 reltol=1e-6
 
 * The bias diode is fed by an ideal current source, so Newton can throw IBIAS far off
 * before the diode conducts. Start it near its level.
@@ -74,35 +75,23 @@ XBLK PD0 PD1 PD2 PD3 VRST SEL0 LO LO LO SELB0 HI HI HI LO LO LO LO AZ AZB
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
-tran 10n 315u
+tran 10n 128u
 let vhalf = v(vdda)[0]/2
 
 * trip from two sweep rates
 * The lag behind a ramp of slope s grows as 1/sqrt(s), so sweeps at s and 4s
 * extrapolate to the static trip as 2 v(s) - v(4s).
-meas tran s0a when v(xblk.wr)=$&vhalf fall=1 from=10u to=65u
-meas tran s0b when v(xblk.wr)=$&vhalf fall=1 from=67u to=80.75u
-meas tran s128a when v(xblk.wr)=$&vhalf fall=1 from=95u to=150u
-meas tran s128b when v(xblk.wr)=$&vhalf fall=1 from=152u to=165.75u
-meas tran s255a when v(xblk.wr)=$&vhalf fall=1 from=180u to=235u
-meas tran s255b when v(xblk.wr)=$&vhalf fall=1 from=237u to=250.75u
-meas tran srawa when v(xblk.wr)=$&vhalf fall=1 from=260u to=300u
-meas tran srawb when v(xblk.wr)=$&vhalf fall=1 from=302u to=312u
-meas tran r0a find v(ramp) at=$&s0a
-meas tran r0b find v(ramp) at=$&s0b
+meas tran s128a when v(xblk.wr)=$&vhalf fall=1 from=3u to=58u
+meas tran s128b when v(xblk.wr)=$&vhalf fall=1 from=60u to=73.75u
+meas tran srawa when v(xblk.wr)=$&vhalf fall=1 from=76u to=116u
+meas tran srawb when v(xblk.wr)=$&vhalf fall=1 from=118u to=128u
 meas tran r128a find v(ramp) at=$&s128a
 meas tran r128b find v(ramp) at=$&s128b
-meas tran r255a find v(ramp) at=$&s255a
-meas tran r255b find v(ramp) at=$&s255b
 meas tran rrawa find v(ramp) at=$&srawa
 meas tran rrawb find v(ramp) at=$&srawb
 
-let ped0_mv = (2*r0a - r0b - 1.2)*1000
-let ped128_mv = (2*r128a - r128b - 1.7)*1000
-let ped255_mv = (2*r255a - r255b - 2.19609375)*1000
-let vos_mv = ped128_mv
+let vos_mv = (2*r128a - r128b - 1.7)*1000
 let vos_raw_mv = (2*rrawa - rrawb - 1.7)*1000
-print ped0_mv ped128_mv ped255_mv
 print vos_mv
 print vos_raw_mv
 .endc

@@ -116,10 +116,10 @@ Performance
      - 5.6 mV
      - reported
      - CI run, offset
-   * - Autozero pedestal at taps 0, 128 and 255, mean of the samples at tt
-     - +0.09, -0.70, +2.27 mV
+   * - Autozero pedestal at taps 0, 128 and 255, tt without mismatch
+     - +0.53, -0.18, +2.23 mV
      - design window -1 to +3 mV
-     - CI run, offset
+     - pedestal bench, run outside CI (no row of the specification reads it)
    * - Ramp buffer error 1 us after a 128 LSB step (worst, fs_hot)
      - 0.017 LSB
      - at most 0.5 LSB

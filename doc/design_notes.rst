@@ -17,7 +17,8 @@ Fixed cascode gate kicked SN
 
 Pedestal slope from the autozero switch
    A minimum CMOS T-switch gave a pedestal of -3.9, -3.4 and +1.1 mV at taps 0, 128 and 255;
-   full dummies on both devices overshot to +2.6, -0.8 and -4.3 mV (offset bench). A wider
+   full dummies on both devices overshot to +2.6, -0.8 and -4.3 mV (offset bench, whose
+   pedestal segments are now the pedestal bench). A wider
    SN-side NMOS with one NMOS dummy gated by the PMOS gate signal gives +1.6, 0.0 and +2.6 mV.
 
 Slow output with wide devices
@@ -59,6 +60,27 @@ gmin drained SN
    SN, a droop of 2.8 mV in 50 us, where the real leakage is femtoamps. Every bench now runs
    with gmin = 1e-15 (set once in signoff/khabit.toml).
 
+One autozero for each offset sample
+   The offset bench held three autozero segments, at taps 0, 128 and 255, and the raw trip in
+   315 us (51 CPU s a sample), and sample 6 of 30 ended in "timestep too small" at node ibias
+   at 81 us, 320 ns after RAMP fell back from the fast sweep at tap 0. Only tap 128 gives
+   vos_mv, so the sampled offset bench now holds one autozero there, closed at the operating
+   point and opened at 1 us, its two sweeps and the raw trip: 128 us and 22 CPU s a sample,
+   and all 30 samples finish. The pedestal at the three taps moved to the pedestal bench, which
+   runs without mismatch. The end was not examined node by node; the pedestal deck with sample
+   6's mismatch and the tolerance of the next entry runs through 81 us to its end.
+
+Charge left on SN depended on the time steps
+   At reltol 1e-4 the charge that the opening autozero switch leaves on SN depended on the
+   steps taken. One sample read -0.36 mV after an autozero from the operating point and
+   -0.11 mV after one that followed a phase at tap 0, though every node before the opening
+   agreed within 0.2 uV. At 1e-5 the two agreed within 0.01 mV but read 0.09 mV low; at 1e-6
+   the reading is within 0.01 mV of 1e-7 and of a 2 ns maximum step. The offset and pedestal
+   benches set reltol 1e-6, at almost no cost, since their 10 ns print step already bounds the
+   step. Over the 30 samples vos_mv rose by 0.45 mV on average (0.13 mV sd) and its sigma fell
+   from 0.52 to 0.44 mV (the three-segment bench gave 0.56 mV over 29); the pedestals at tt went from +0.58, -0.67 and +2.21 mV to +0.53,
+   -0.18 and +2.23 mV.
+
 Offset sweep lag
    A slow RAMP sweep reads the trip 0.6 to 1 mV late, because the comparator needs time to
    flip at small overdrive. The offset and delay benches sweep at two rates, s and 4 s, and
@@ -86,8 +108,8 @@ Newton runaway through the DAC tree (partly open)
    one shifter driving the DAC. The control lines now switch with 0.5 ns edges, like the kit
    cells that drive them, and each line drives guard bridges that mark 50 ps to 8 ns after its
    edges. Without the 50 ps mark the run dies at the reset release (sf_cold, 2.13 us) and at the
-   third row's DAC move (tt, 19.13 us), in runs outside CI. The same runaway ends one of the
-   30 offset samples.
+   third row's DAC move (tt, 19.13 us), in runs outside CI. The same kind of end stopped one
+   of the 30 offset samples (one autozero for each offset sample, above).
 
 Fast flips at the end of constant-current ramps (open)
    Once the bridge edges were guarded, each early end that was examined node by node (six runs

@@ -43,7 +43,7 @@ its fix and the run that covers it. The conv bench does not finish a whole conve
      - medium
      - A CMOS switch and a slow, current-starved gate drive keep the pedestal within -1 to
        +3 mV from tap 0 to tap 255.
-     - offset (ped0_mv, ped128_mv, ped255_mv), conv at every corner
+     - pedestal (ped0_mv, ped128_mv, ped255_mv), conv at every corner
    * - 5
      - Code 235 at ss_cold: stacked Wilson PMOS with body effect leave the input device's drain
        below its source node, and the mirror starves.
