@@ -108,8 +108,8 @@ Performance
      - 92.4 deg
      - at least 45 deg
      - CI run, azloop
-   * - Offset sigma after autozero, 29 of 30 seeded samples at tt
-     - 0.56 mV
+   * - Offset sigma after autozero, 30 seeded samples at tt
+     - 0.44 mV
      - at most 4 mV (stretch 2 mV)
      - CI run, offset
    * - Offset sigma before autozero, same samples
@@ -147,8 +147,9 @@ corners and reaches its 30 minutes at ff_hot. The ends examined node by node in 
 were fast flips in a comparator after a ramp driven by a constant current. It costs 9 to 15 CPU
 s for each simulated us, so the 580 us conversion would need 100 CPU minutes or more a corner.
 The design notes give the mechanism and the next fix. Two figures from runs outside CI miss
-their design budgets at ff_hot: SN droops 3.97 mV over 560 us at tap 0 (budget 0.5 mV), and the
-pedestal at tap 255 is +3.9 to +4.7 mV (window -1 to +3 mV). Both stand in signoff/pending.
+their design budgets. SN droops 3.97 mV over 560 us at tap 0 at ff_hot (budget 0.5 mV), and the
+autozero pedestal leaves its window of -1 to +3 mV at tap 255 at ff_hot (+3.95 mV) and sf_cold
+(+3.19 mV) and at tap 0 at ss_cold (-1.34 mV), in the pedestal bench. Both stand in signoff/pending.
 
 Conversion timing
 -----------------

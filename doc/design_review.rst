@@ -101,7 +101,7 @@ Review of the first landing
 
 The landed channel was read netlist by netlist and its conv bench was run outside CI. The two
 cases below concern the cost of that bench. The other cases of that review (SN droop, the
-pedestal at ff_hot, SN following RAMP, the offset sample that stops, the autozero headroom,
+pedestal at ff_hot, SN following RAMP, the autozero headroom,
 the latch bench's start, the delay at ff_hot and the floating photodiodes in normal mode) are
 not addressed yet and stand in signoff/pending where they name a figure.
 
