@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ flow pytest signoff test clean
+.PHONY: all rtl typ corners mismatch flow pytest signoff test clean
 
 all: rtl
 
@@ -23,6 +23,21 @@ build/rtl/conv_seq.xspice: build/rtl/conv_seq.json tools/seq2xspice.py
 # one whole conversion at typical
 typ: rtl
 	$(SIGNOFF) sim signoff/khabit.toml conv --corner tt
+
+# every SPICE bench at all five corners, one folder a bench
+SPICE_BENCHES := conv offset pedestal noise delay azloop rbuf latch
+CORNERS := tt,ss_cold,sf_cold,ff_hot,fs_hot
+
+corners: rtl
+	@set -e; for bench in $(SPICE_BENCHES); do \
+		$(SIGNOFF) sim signoff/khabit.toml $$bench --corner $(CORNERS) --samples 0 --out build/corners/$$bench; \
+	done
+	@echo "results: build/corners/*/spec/table.md"
+
+# the 30 seeded mismatch samples of the offset bench at tt
+mismatch:
+	$(SIGNOFF) sim signoff/khabit.toml offset --samples 30 --out build/mismatch/offset
+	@echo "results: build/mismatch/offset/spec/table.md"
 
 # the sequencer through the stock OpenROAD flow (ihp-sg13g2), in build/flow; prints its three figures
 flow:

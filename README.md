@@ -73,15 +73,17 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 |---|---|
 | `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235 |
 | `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/ |
+| `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
+| `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
+| `make flow` | The sequencer through the kit's stock OpenROAD flow, in build/flow/ |
 
-`make corners`, `make mismatch`, `make core`, `make model-sweep` and `make tester` are not built
-yet; signoff/pending lists them.
+`make core`, `make model-sweep` and `make tester` are not built yet; signoff/pending lists them.
 
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which runs the
 benches at every corner and judges each figure against the specification), ngspice 45 with
-XSPICE, Yosys with read_slang, Icarus Verilog, Python 3.11 with pytest, and the IHP SG13G2 kit
+XSPICE, Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout, Icarus Verilog, Python 3.11 with pytest, and the IHP SG13G2 kit
 under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
