@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ flow pytest signoff test clean
+.PHONY: all rtl typ flow model-sweep tester pytest signoff test clean
 
 all: rtl
 
@@ -27,6 +27,19 @@ typ: rtl
 # the sequencer through the stock OpenROAD flow (ihp-sg13g2), in build/flow; prints its three figures
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# the model bench at typical; its transfer curve and forced codes are copied to build/model
+SWEEP ?= 64
+MODEL_RUN := build/signoff/khabit.sim.model/spec/model/tt
+
+model-sweep:
+	$(SIGNOFF) sim signoff/khabit.toml model --corner tt
+	mkdir -p build/model
+	cp $(MODEL_RUN)/transfer.csv $(MODEL_RUN)/model.log $(MODEL_RUN)/model_params.txt build/model/
+
+# the tester's verdict on the first SWEEP blocks of that sweep
+tester: model-sweep
+	$(PYTHON) -m khabit.tester build/model/transfer.csv build/model/model.log --blocks $(SWEEP)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

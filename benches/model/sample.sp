@@ -1,0 +1,61 @@
+model offset sample: autozero at tap 128 and its trip, one mismatch sample
+.param lsb=3.90625m
+.param v128={1.2+128*lsb}
+
+* supplies, bias and references
+VDD VDDA 0 {vdd}
+VGND VSS 0 0
+IBIAS VDDA IBIAS 1u
+* bias line to the pad, 1 pF, keeps the solver off a few-fF IBIAS node at the autozero edges
+CIBIAS IBIAS 0 1p
+XBIAS IBIAS VBN VBC VDDA VSS bias
+VREFLS VREFLS 0 1.2
+RREFL VREFLS VREFL 1k
+VRSTS VRSTS 0 {v128}
+RRST VRSTS VRST 1k
+
+* idle levels for select, reset and the latches
+VLOS LOS 0 0
+RLO LOS LO 1k
+VHIS HIS 0 {vdd}
+RHI HIS HI 1k
+VPRE PRE 0 {vdd}
+RCOL PRE COL 100k
+
+* photodiode junctions
+CPD0 PD0 0 30f
+CPD1 PD1 0 30f
+CPD2 PD2 0 30f
+CPD3 PD3 0 30f
+
+* autozero closed from the start, open at 6 us
+VAZ AZS 0 PWL(0 {vdd} 6u {vdd} 6.005u 0)
+RAZ AZS AZ 1k
+VAZB AZBS 0 PWL(0 0 6u 0 6.005u {vdd})
+RAZB AZBS AZB 1k
+
+* sweeps at 0.5 and 2 mV/us past tap 128
+* RAMP returns over 1 us, because a 20 ns return stalls the solver in some samples.
+VRAMP RAMPS 0 PWL(0 {v128} 6.5u {v128} 7u {v128-6m} 8u {v128-6m} 32u {v128+6m}
++ 33u {v128-6m} 34u {v128-6m} 40u {v128+6m} 41u {v128-6m})
+RRAMP RAMPS RAMP 2k
+CLINE RAMP 0 4p
+
+.nodeset v(ibias)=0.85 v(vbn)=0.85
+
+* latches cleared and enabled, so that no latch node is left without a DC path
+XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
++ HI HI HI HI HI HI HI HI HI HI HI HI HI COL RAMP LO VBN VBC VREFL VDDA VSS block
+
+.control
+save v(ramp) v(xblk.wr) v(vdda)
+tran 10n 41u
+let vhalf = v(vdda)[0]/2
+meas tran sa when v(xblk.wr)=$&vhalf fall=1 from=8u to=32u
+meas tran sb when v(xblk.wr)=$&vhalf fall=1 from=34u to=40u
+meas tran ra find v(ramp) at=$&sa
+meas tran rb find v(ramp) at=$&sb
+let vos_mv = (2*ra - rb - 1.7)*1000
+print vos_mv
+.endc
+.end
