@@ -39,7 +39,7 @@ module khabit_model_top;
     real overdrive, step;
     count = 1 << (PLANES - 1 - plane);
 
-    // start two boundaries below the estimate, then make sure the one below is under the trip
+    // start a boundary below the estimate, then make sure that one is under the trip
     index = $rtoi($floor(((trip - dac.vrefl) / dac.lsb() / (1 << plane) - 1.0) / 2.0)) - 1;
     if (index < 0) index = 0;
     if (index > count) index = count;
@@ -132,6 +132,10 @@ module khabit_model_top;
     end
 
     // imaging transfer: ideal input from 2 LSB below VREFL to 2 LSB above VREFH
+    // The sweep is the static transfer, without noise: at 8 inputs an LSB the noise would
+    // move single samples across a transition and read as DNL of 0.5 LSB or more.
+    comparator.noise_rms = 0.0;
+    autozero.ktc_rms = 0.0;
     curve = $fopen(curve_path, "w");
     if (curve == 0) $fatal(1, "model: cannot write %s", curve_path);
     $fdisplay(curve, "block,input_mv,code");
@@ -141,7 +145,7 @@ module khabit_model_top;
       block_offset = (autozero.pedestal(RESET_CODE) + autozero.residue()) * 1.0e-3;
       for (int n = 0; n < points; n++) begin
         input_v = dac.vrefl + (real'(n) / SWEEP_PER_LSB - 2.0) * dac.lsb();
-        code = convert(input_v + block_offset + autozero.ktc() * 1.0e-3);
+        code = convert(input_v + block_offset);
         $fdisplay(curve, "%0d,%.4f,%0d", block, input_v * 1.0e3, code);
       end
     end
