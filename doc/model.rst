@@ -58,8 +58,10 @@ block's offset (no residue). The model prints ``code20``, ``code85``, ``code170`
 
 The sweep sets an ideal input on each of 64 blocks, from 2 LSB below VREFL to 2 LSB above VREFH
 at 8 inputs an LSB, with the block's DAC draw (seed 11), its residual offset (seed 23) and the
-pedestal of the reset code (tap 230). It is the static transfer, without noise, because single
-noisy samples at this density would read as DNL of 0.5 LSB or more. The curve is written to
+pedestal of the reset code (tap 230). It is the static transfer, without noise, because at this
+density single noisy samples cross a transition and read as DNL. With the noise left in, the
+model bench read a DNL of 0.75 LSB at tt against 0.25 LSB without it (runs outside CI at
+commits 0b3f9d6 and 6e7643a). The curve is written to
 ``transfer.csv`` (columns ``block``, ``input_mv``, ``code``).
 
 INL, DNL and the pass rule

@@ -34,10 +34,10 @@ RAZ AZS AZ 1k
 VAZB AZBS 0 PWL(0 0 6u 0 6.005u {vdd})
 RAZB AZBS AZB 1k
 
-* sweeps at 0.5 and 2 mV/us past tap 128
+* sweeps at 0.5 and 2 mV/us from 4 mV below to 10 mV above tap 128, as in the trip deck
 * RAMP returns over 1 us, because a 20 ns return stalls the solver in some samples.
-VRAMP RAMPS 0 PWL(0 {v128} 6.5u {v128} 7u {v128-6m} 8u {v128-6m} 32u {v128+6m}
-+ 33u {v128-6m} 34u {v128-6m} 40u {v128+6m} 41u {v128-6m})
+VRAMP RAMPS 0 PWL(0 {v128} 6.5u {v128} 7u {v128-4m} 8u {v128-4m} 36u {v128+10m}
++ 37u {v128-4m} 38u {v128-4m} 45u {v128+10m} 46u {v128-4m})
 RRAMP RAMPS RAMP 2k
 CLINE RAMP 0 4p
 
@@ -49,10 +49,10 @@ XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
-tran 10n 41u
+tran 10n 46u
 let vhalf = v(vdda)[0]/2
-meas tran sa when v(xblk.wr)=$&vhalf fall=1 from=8u to=32u
-meas tran sb when v(xblk.wr)=$&vhalf fall=1 from=34u to=40u
+meas tran sa when v(xblk.wr)=$&vhalf fall=1 from=8u to=36u
+meas tran sb when v(xblk.wr)=$&vhalf fall=1 from=38u to=45u
 meas tran ra find v(ramp) at=$&sa
 meas tran rb find v(ramp) at=$&sb
 let vos_mv = (2*ra - rb - 1.7)*1000

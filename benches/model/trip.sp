@@ -29,25 +29,26 @@ CPD1 PD1 0 30f
 CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
-* autozero for 6 us at the start of each 42 us segment, the first one closed from t = 0
+* autozero for 6 us at the start of each 47 us segment, the first one closed from t = 0
 * The second pass uses only the first autozero, at tap 128.
 VAZ AZS 0 PWL(
-+ 0u {vdd} 6u {vdd} 6.005u 0 42u 0 42.005u {vdd} 48u {vdd}
-+ 48.005u 0 84u 0 84.005u {vdd} 90u {vdd} 90.005u 0)
++ 0u {vdd} 6u {vdd} 6.005u 0 47u 0 47.005u {vdd} 53u {vdd}
++ 53.005u 0 94u 0 94.005u {vdd} 100u {vdd} 100.005u 0)
 RAZ AZS AZ 1k
 VAZB AZBS 0 PWL(
-+ 0u 0 6u 0 6.005u {vdd} 42u {vdd} 42.005u 0 48u 0
-+ 48.005u {vdd} 84u {vdd} 84.005u 0 90u 0 90.005u {vdd})
++ 0u 0 6u 0 6.005u {vdd} 47u {vdd} 47.005u 0 53u 0
++ 53.005u {vdd} 94u {vdd} 94.005u 0 100u 0 100.005u {vdd})
 RAZB AZBS AZB 1k
 
-* first pass: sweeps at 0.5 and 2 mV/us past taps 0, 128 and 255
+* first pass: sweeps at 0.5 and 2 mV/us from 4 mV below to 10 mV above taps 0, 128 and 255
+* The pedestal reaches +5 mV at tap 255 at ff_hot, and the sweeps lag by up to 2 mV.
 * RAMP returns over 1 us, because a 20 ns return stalls the solver in some mismatch samples.
 VRP RAMPS RMID PWL(
-+ 0u {pass*(v0)} 6.5u {pass*(v0)} 7u {pass*(v0-6m)} 8u {pass*(v0-6m)} 32u {pass*(v0+6m)} 33u {pass*(v0-6m)}
-+ 34u {pass*(v0-6m)} 40u {pass*(v0+6m)} 41.5u {pass*(v128)} 42u {pass*(v128)} 48.5u {pass*(v128)} 49u {pass*(v128-6m)}
-+ 50u {pass*(v128-6m)} 74u {pass*(v128+6m)} 75u {pass*(v128-6m)} 76u {pass*(v128-6m)} 82u {pass*(v128+6m)} 83.5u {pass*(v255)}
-+ 84u {pass*(v255)} 90.5u {pass*(v255)} 91u {pass*(v255-6m)} 92u {pass*(v255-6m)} 116u {pass*(v255+6m)} 117u {pass*(v255-6m)}
-+ 118u {pass*(v255-6m)} 124u {pass*(v255+6m)})
++ 0u {pass*(v0)} 6.5u {pass*(v0)} 7u {pass*(v0-4m)} 8u {pass*(v0-4m)} 36u {pass*(v0+10m)} 37u {pass*(v0-4m)}
++ 38u {pass*(v0-4m)} 45u {pass*(v0+10m)} 46.5u {pass*(v128)} 47u {pass*(v128)} 53.5u {pass*(v128)} 54u {pass*(v128-4m)}
++ 55u {pass*(v128-4m)} 83u {pass*(v128+10m)} 84u {pass*(v128-4m)} 85u {pass*(v128-4m)} 92u {pass*(v128+10m)} 93.5u {pass*(v255)}
++ 94u {pass*(v255)} 100.5u {pass*(v255)} 101u {pass*(v255-4m)} 102u {pass*(v255-4m)} 130u {pass*(v255+10m)} 131u {pass*(v255-4m)}
++ 132u {pass*(v255-4m)} 139u {pass*(v255+10m)})
 * second pass: 2 LSB below the trip for 2 us, then a step to each overdrive for 3 us
 VRT RMID 0 PWL(
 + 0u {(1-pass)*(v128)} 6.5u {(1-pass)*(v128)} 6.52u {(1-pass)*(trip-2*lsb)} 8u {(1-pass)*(trip-2*lsb)} 8.02u {(1-pass)*(trip+1.0m)} 11u {(1-pass)*(trip+1.0m)}
@@ -66,20 +67,20 @@ XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
-tran 10n 124u
+tran 10n 139u
 let vhalf = v(vdda)[0]/2
 
 * static trip from two sweep rates, 2 v(s) - v(4s), because the lag grows as sqrt(s)
-meas tran sa0 when v(xblk.wr)=$&vhalf fall=1 from=8u to=32u
-meas tran sb0 when v(xblk.wr)=$&vhalf fall=1 from=34u to=40u
+meas tran sa0 when v(xblk.wr)=$&vhalf fall=1 from=8u to=36u
+meas tran sb0 when v(xblk.wr)=$&vhalf fall=1 from=38u to=45u
 meas tran ra0 find v(ramp) at=$&sa0
 meas tran rb0 find v(ramp) at=$&sb0
-meas tran sa128 when v(xblk.wr)=$&vhalf fall=1 from=50u to=74u
-meas tran sb128 when v(xblk.wr)=$&vhalf fall=1 from=76u to=82u
+meas tran sa128 when v(xblk.wr)=$&vhalf fall=1 from=55u to=83u
+meas tran sb128 when v(xblk.wr)=$&vhalf fall=1 from=85u to=92u
 meas tran ra128 find v(ramp) at=$&sa128
 meas tran rb128 find v(ramp) at=$&sb128
-meas tran sa255 when v(xblk.wr)=$&vhalf fall=1 from=92u to=116u
-meas tran sb255 when v(xblk.wr)=$&vhalf fall=1 from=118u to=124u
+meas tran sa255 when v(xblk.wr)=$&vhalf fall=1 from=102u to=130u
+meas tran sb255 when v(xblk.wr)=$&vhalf fall=1 from=132u to=139u
 meas tran ra255 find v(ramp) at=$&sa255
 meas tran rb255 find v(ramp) at=$&sb255
 let ped0_mv = (2*ra0 - rb0 - 1.2)*1000

@@ -132,8 +132,8 @@ module khabit_model_top;
     end
 
     // imaging transfer: ideal input from 2 LSB below VREFL to 2 LSB above VREFH
-    // The sweep is the static transfer, without noise: at 8 inputs an LSB the noise would
-    // move single samples across a transition and read as DNL of 0.5 LSB or more.
+    // The sweep is the static transfer, without noise, because at 8 inputs an LSB single
+    // noisy samples would cross a transition and read as DNL.
     comparator.noise_rms = 0.0;
     autozero.ktc_rms = 0.0;
     curve = $fopen(curve_path, "w");
