@@ -29,9 +29,11 @@ CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
 * autozero closed from the start, open at 6 us
-VAZ AZS 0 PWL(0 {vdd} 6u {vdd} 6.005u 0)
+* The 50 ns edge is still faster than the comparator's starved gate drivers. With a 5 ns edge
+* some samples end in 'timestep too small' on IBIAS just after the opening (seed 202 at ff_hot).
+VAZ AZS 0 PWL(0 {vdd} 6u {vdd} 6.05u 0)
 RAZ AZS AZ 1k
-VAZB AZBS 0 PWL(0 0 6u 0 6.005u {vdd})
+VAZB AZBS 0 PWL(0 0 6u 0 6.05u {vdd})
 RAZB AZBS AZB 1k
 
 * sweeps at 0.5 and 2 mV/us from 4 mV below to 10 mV above tap 128, as in the trip deck
