@@ -46,7 +46,10 @@ Blocks and equations
        and 255. Each block draws a residual offset (``residue_sigma``), and each conversion a
        kT/C sample (``ktc_rms``).
      - The same block deck, sweeps at 0.5 and 2 mV/us extrapolated to a static trip. Eight
-       mismatch samples (MOS mismatch sections, seeds 201 to 208) give ``residue_sigma``.
+       mismatch samples (MOS mismatch sections, seeds 201 to 208) give ``residue_sigma``. The
+       samples open the switch with a 50 ns edge, because a 5 ns edge stalls the solver in one
+       of them at ff_hot, and that edge moves the trip by up to 0.6 mV, so only their spread
+       is used.
        ``ktc_rms`` is the kT/C part of the noise bench.
 
 Runs

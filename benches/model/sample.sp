@@ -29,8 +29,9 @@ CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
 * autozero closed from the start, open at 6 us
-* The 50 ns edge is still faster than the comparator's starved gate drivers. With a 5 ns edge
-* some samples end in 'timestep too small' on IBIAS just after the opening (seed 202 at ff_hot).
+* A 50 ns edge, because with 5 ns some samples end in 'timestep too small' on IBIAS just after
+* the opening (seed 202 at ff_hot). It moves the trip by up to 0.6 mV against the 5 ns edge of
+* the trip deck, so only the spread of these samples is used.
 VAZ AZS 0 PWL(0 {vdd} 6u {vdd} 6.05u 0)
 RAZ AZS AZ 1k
 VAZB AZBS 0 PWL(0 0 6u 0 6.05u {vdd})

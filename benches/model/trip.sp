@@ -30,15 +30,14 @@ CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
 * autozero for 6 us at the start of each 47 us segment, the first one closed from t = 0
-* 50 ns edges, as in the offset samples
 * The second pass uses only the first autozero, at tap 128.
 VAZ AZS 0 PWL(
-+ 0u {vdd} 6u {vdd} 6.05u 0 47u 0 47.05u {vdd} 53u {vdd}
-+ 53.05u 0 94u 0 94.05u {vdd} 100u {vdd} 100.05u 0)
++ 0u {vdd} 6u {vdd} 6.005u 0 47u 0 47.005u {vdd} 53u {vdd}
++ 53.005u 0 94u 0 94.005u {vdd} 100u {vdd} 100.005u 0)
 RAZ AZS AZ 1k
 VAZB AZBS 0 PWL(
-+ 0u 0 6u 0 6.05u {vdd} 47u {vdd} 47.05u 0 53u 0
-+ 53.05u {vdd} 94u {vdd} 94.05u 0 100u 0 100.05u {vdd})
++ 0u 0 6u 0 6.005u {vdd} 47u {vdd} 47.005u 0 53u 0
++ 53.005u {vdd} 94u {vdd} 94.005u 0 100u 0 100.005u {vdd})
 RAZB AZBS AZB 1k
 
 * first pass: sweeps at 0.5 and 2 mV/us from 4 mV below to 10 mV above taps 0, 128 and 255
