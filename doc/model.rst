@@ -104,3 +104,68 @@ Simplifications
   comes from eight samples, so its sigma is known only to about 25 %.
 - The comparator's displacement of SN while RAMP is far below it, and SN droop, are not in the
   model yet.
+
+Results
+-------
+
+From ``signoff sim signoff/khabit.toml model --corner CORNER`` at commit c243268, run outside
+CI one corner at a time. CPU time is the whole bench (ngspice, Icarus and Python) on a shared
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code20
+     - code85
+     - code170
+     - code235
+     - INL (LSB)
+     - DNL (LSB)
+     - CPU (s)
+   * - tt
+     - 20
+     - 84
+     - 169
+     - 235
+     - 0.39
+     - 0.25
+     - 209
+   * - ss_cold
+     - 19
+     - 85
+     - 170
+     - 235
+     - 0.43
+     - 0.25
+     - 225
+   * - ff_hot
+     - 20
+     - 85
+     - 170
+     - 236
+     - 0.45
+     - 0.38
+     - 197
+   * - sf_cold
+     - 20
+     - 84
+     - 170
+     - 235
+     - 0.37
+     - 0.25
+     - 201
+   * - fs_hot
+     - 20
+     - 85
+     - 170
+     - 235
+     - 0.34
+     - 0.25
+     - 205
+
+``make tester SWEEP=64`` in a fresh clone at the same commit printed the same tt figures, a
+gain error of -0.098 % (sigma 0.015 %), an offset of -0.29 LSB (sigma 0.12 LSB) and PASS. The
+forced codes follow the sign of the pedestal at their tap: a trip below the tap decodes one
+code low (code85 and code170 at tt), and the +4.3 mV pedestal near tap 255 at ff_hot decodes
+code 235 one code high.
