@@ -167,5 +167,5 @@ machine.
 ``make tester SWEEP=64`` in a fresh clone at the same commit printed the same tt figures, a
 gain error of -0.098 % (sigma 0.015 %), an offset of -0.29 LSB (sigma 0.12 LSB) and PASS. The
 forced codes follow the sign of the pedestal at their tap: a trip below the tap decodes one
-code low (code85 and code170 at tt), and the +4.3 mV pedestal near tap 255 at ff_hot decodes
-code 235 one code high.
+code low (code85 and code170 at tt), and at ff_hot the pedestal of about +3.7 mV at tap 235 leaves
+boundary 236 only 0.2 mV of overdrive, so that late decision decodes code 235 one code high.
