@@ -76,8 +76,10 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow, in build/flow/ |
+| `make model-sweep` | The real-number model's 256-level transfer curve at tt, in build/model/ |
+| `make tester SWEEP=64` | Codes, INL, DNL and the gain and offset spread of 64 model blocks, then PASS or FAIL |
 
-`make core`, `make model-sweep` and `make tester` are not built yet; signoff/pending lists them.
+`make core` is not built yet; signoff/pending lists it.
 
 ## Tools
 
