@@ -122,10 +122,12 @@ XGrdb0 rdb0 edge_guard
 * RAMP while the buffer slews after a large DAC move. The step then grows to tens of ns and
 * lands across the fast flip at the end of the ramp (the shunt gate, the comparator's output
 * chain, the column sense), where Newton fails as above. For a while after each such event
-* a gated ring oscillator marks a breakpoint every 10 ns.
+* a gated ring oscillator marks a breakpoint every 20 ns. Each mark costs about four points,
+* because ngspice restarts at a tenth of the gap after a breakpoint.
 .model span_600n d_buffer rise_delay=600n fall_delay=600n
 .model span_300n d_buffer rise_delay=300n fall_delay=300n
 .model span_250n d_buffer rise_delay=250n fall_delay=250n
+.model span_400n d_buffer rise_delay=400n fall_delay=400n
 .model span_150n d_buffer rise_delay=150n fall_delay=150n
 .model span_100n d_buffer rise_delay=100n fall_delay=100n
 .model window_and d_and rise_delay=1p fall_delay=1p
@@ -167,6 +169,34 @@ axout2 [outh2 lout2] wout2 window_xor
 adout3 outh3 lout3 span_250n
 axout3 [outh3 lout3] wout3 window_xor
 
+* each comparator's output leaving its low level, through 1.2 V
+* The output swings from there to its high level within one step of a few tens of ns, before
+* its first inverter moves.
+aoutlow [xslice.xb0.xcmp.out xslice.xb1.xcmp.out xslice.xb2.xcmp.out xslice.xb3.xcmp.out]
++ [outl0 outl1 outl2 outl3] out_low_sense
+.model out_low_sense adc_bridge in_low=1.2 in_high=1.2
+adoutl0 outl0 loutl0 span_250n
+axoutl0 [outl0 loutl0] woutl0 window_xor
+adoutl1 outl1 loutl1 span_250n
+axoutl1 [outl1 loutl1] woutl1 window_xor
+adoutl2 outl2 loutl2 span_250n
+axoutl2 [outl2 loutl2] woutl2 window_xor
+adoutl3 outl3 loutl3 span_250n
+axoutl3 [outl3 loutl3] woutl3 window_xor
+
+* RAMP crossing each block's SN, ahead of the comparator's flip
+across [%vd(xslice.ramp xslice.xb0.sn) %vd(xslice.ramp xslice.xb1.sn) %vd(xslice.ramp xslice.xb2.sn)
++ %vd(xslice.ramp xslice.xb3.sn)] [rx0 rx1 rx2 rx3] cross_sense
+.model cross_sense adc_bridge in_low=0 in_high=0
+adrx0 rx0 lrx0 span_400n
+axrx0 [rx0 lrx0] wrx0 window_xor
+adrx1 rx1 lrx1 span_400n
+axrx1 [rx1 lrx1] wrx1 window_xor
+adrx2 rx2 lrx2 span_400n
+axrx2 [rx2 lrx2] wrx2 window_xor
+adrx3 rx3 lrx3 span_400n
+axrx3 [rx3 lrx3] wrx3 window_xor
+
 * RAMP more than 40 mV from the DAC output, while the buffer slews
 aslewd [%vd(xslice.ramp xslice.dacout)] [slew_down] slew_sense
 aslewu [%vd(xslice.dacout xslice.ramp)] [slew_up] slew_sense
@@ -188,12 +218,12 @@ axrdb3 [rdb3 lrdb3] wrdb3 window_xor
 adclr clr0 lclr span_100n
 axclr [clr0 lclr] wclr window_xor
 
-awindow [waz0 waz1 waz2 waz3 wn10 wn11 wn12 wn13 wout0 wout1 wout2 wout3 wsd wsu
-+ wrdb0 wrdb1 wrdb2 wrdb3 wclr] window window_or
+awindow [waz0 waz1 waz2 waz3 wn10 wn11 wn12 wn13 wout0 wout1 wout2 wout3 woutl0 woutl1 woutl2 woutl3
++ wrx0 wrx1 wrx2 wrx3 wsd wsu wrdb0 wrdb1 wrdb2 wrdb3 wclr] window window_or
 
 * ring oscillator, running from the end of reset
 atrain_osc [rst_n train_back] train_clock train_nand
-.model train_nand d_nand rise_delay=10n fall_delay=10n
+.model train_nand d_nand rise_delay=20n fall_delay=20n
 atrain_back train_clock train_back train_loop
 .model train_loop d_buffer rise_delay=1p fall_delay=1p
 atrain_gate [window train_clock] train window_and

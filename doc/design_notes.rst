@@ -133,25 +133,35 @@ Fast flips at the end of constant-current ramps (open)
    breakpoint every 10 ns. That carries the run further at every corner but not to its end. In
    the CI run at 039ae78 it ends at 72 us at tt, 91 us at ss_cold, 103 us at sf_cold and 158 us
    at fs_hot (planes 4 to 2, not examined node by node), and reaches its 30 minutes at ff_hot.
-   The next fix to try is in the circuit: limit the pull-up current of the shunt gate, and that
-   of the comparator's first inverter to a little above its 0.1 uA pull-down so that its trip
-   point stays, so that no high-impedance node of the comparator snaps. A first whole-slice run
-   with both limits (25 nA and about 0.2 uA from VBC) ended earlier at ss_cold (53 us), so the
-   limits alone do not suffice. Delay, offset and the autozero loop must be rechecked at every
-   corner before such a change lands.
+   A first whole-slice run with the pull-ups of the shunt gate and of the first inverter limited
+   (25 nA and about 0.2 uA from VBC) ended earlier at ss_cold (53 us). With the first
+   inverter's limit alone the delay bench finds no trip at code 235, so neither limit landed.
+   The ends at 72 to 103 us came 0.2 us after a DAC step, where RAMP settles through a block's
+   SN and that comparator's OUT leaves its low level within one step of 16 to 30 ns, before any
+   window had opened. A one-block deck with an ideal RAMP that approaches SN slowly fails in 3 of
+   12 runs at tt and in none with a train opened by OUT crossing 1.2 V. The bench now also opens
+   a window when OUT crosses 1.2 V and when RAMP crosses a block's SN, and marks every 20 ns.
+   Outside CI it then runs to the end at ss_cold, sf_cold and fs_hot (51 to 55 CPU minutes) and
+   decodes every code within 1 LSB, while tt ends at 114 us (block 2's first inverter flipping
+   back as RAMP slews down through its SN during a row read, in steps of about 5 ns) and ff_hot
+   at 301 us.
 
 Cost of the whole conversion (open)
-   One Newton iteration of the slice costs 15 to 18 ms, 80 % of it in evaluating about 1700 PSP
-   and rppd devices. With the guards and trains above, a RAMP step of 2 us costs 100 to 190
-   accepted points and a plane gap with its four row reads 800 to 1300, at about seven
-   iterations a point as ngspice counts them. That is 9 to 15 CPU s for each us simulated (runs
-   outside CI at every corner over their first 49 to 91 us), so the whole 580 us would take 100
-   CPU minutes or more a corner against the budget of 30. Most of the 55 points of a control
-   event fall in the 8 ns that the six guard marks cover, yet two marks instead of six saved
-   only a twentieth of the total. The gated trains cost about four points a breakpoint, because
-   ngspice restarts at a tenth of the gap after every breakpoint. Earlier runs of the first
-   50 us found that a relative tolerance of 1e-3 with trtol 7 halves the cost and moves SN by at
-   most 0.3 mV against 1e-4 with trtol 1, and the bench keeps both.
+   One Newton iteration of the slice costs about 16.5 ms, 80 % of it in evaluating about 1700
+   PSP and rppd devices, and a point takes 3.2 to 4.0 iterations (read by stopping the run every
+   4 us; ngspice's summary line for the transient counts each iteration twice). Without any
+   train a control edge costs about 45 accepted points, 20 of them in its first nanosecond at
+   steps of 30 to 100 ps that the truncation error of the kit buffer and the shifter's input
+   sets. The guard marks add only 8 to 10 of them. A RAMP step has two such edges (BITX and
+   the DAC code), about 120 points, and a plane gap has eight, about 1,000. The 255 steps and
+   eight gaps therefore need about 40,000 points, 44 CPU minutes at tt, before any train is
+   added, and the budget of 30 lies below that. The trains cost about four points a mark,
+   because ngspice restarts at a tenth of the gap after every breakpoint, so marks every 20 ns
+   cost 40 % less than every 10 ns and ended the run at the same place at tt. Tolerances move
+   little (on the first 20 us at tt: chgtol 1e-13 saves 12 %, trtol 20 saves 8 %, reltol 2e-3
+   saves 5 %). A run of the committed bench that finishes costs 51 to 55 CPU minutes. Meeting
+   the budget needs fewer device evaluations an iteration or fewer edges in a conversion,
+   which are changes to the plan, not to the bench.
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch

@@ -122,14 +122,17 @@ not addressed yet and stand in signoff/pending where they name a figure.
      - Not fixed. The ends examined were traced to fast flips after constant-current ramps (the
        shunt gate at an autozero opening, a comparator flipping after a large RAMP move, the
        starved inverter's pull-up), where the kit's PSP103 has no Newton limiting. The bench
-       now starts from a solved operating point and marks small steps after those events,
-       which carries it further at every corner but not to its end.
+       starts from a solved operating point and marks small steps after those events and ahead
+       of each comparator's flip. Outside CI it now finishes at ss_cold, sf_cold and fs_hot and
+       decodes every code within 1 LSB, in 51 to 55 CPU minutes, and ends at 114 us at tt and
+       301 us at ff_hot.
      - conv at every corner in CI (the code rows stay in signoff/pending); Design notes,
        section Whole-slice conversion bench; the recorded attempts on the whole conversion
    * - 22
      - 30 CPU minutes buy about 35,000 points, and the measured event costs add up to more.
      - medium
-     - Measured with large steps between events: a RAMP step costs 100 to 190 points and a
-       plane gap 800 to 1300, at about seven Newton iterations a point, so the conversion
-       needs 100 CPU minutes or more a corner. The budget is not met.
+     - Measured: a control edge costs about 45 points through the kit buffer and shifter, so the
+       255 steps and eight gaps need about 40,000 points (44 CPU minutes at tt) before any step
+       limit is added, at 3.2 to 4.0 Newton iterations a point. The budget is not met; it needs
+       fewer device evaluations an iteration or fewer edges, which are changes to the plan.
      - Design notes, entry Cost of the whole conversion
