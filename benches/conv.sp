@@ -144,13 +144,15 @@ axaz2 [~az2 laz2] waz2 window_and
 adaz3 az3 laz3 span_600n
 axaz3 [~az3 laz3] waz3 window_and
 
-* each comparator's first inverter in transit, between 0.3 V and just below its high level
+* each comparator's first inverter in transit, between 0.1 V and just below its high level
+* Its weak pull-up lifts N1 from 0 to VDDA within a few ns at a flip back, so these windows get
+* their own train with a mark every 5 ns.
 an1high [xslice.xb0.xcmp.n1 xslice.xb1.xcmp.n1 xslice.xb2.xcmp.n1 xslice.xb3.xcmp.n1]
 + [n1hi0 n1hi1 n1hi2 n1hi3] n1_high
 .model n1_high adc_bridge in_low={vdd-0.12} in_high={vdd-0.12}
 an1low [xslice.xb0.xcmp.n1 xslice.xb1.xcmp.n1 xslice.xb2.xcmp.n1 xslice.xb3.xcmp.n1]
 + [n1lo0 n1lo1 n1lo2 n1lo3] n1_low
-.model n1_low adc_bridge in_low=0.3 in_high=0.3
+.model n1_low adc_bridge in_low=0.1 in_high=0.1
 awn10 [~n1hi0 n1lo0] wn10 window_and
 awn11 [~n1hi1 n1lo1] wn11 window_and
 awn12 [~n1hi2 n1lo2] wn12 window_and
@@ -218,7 +220,7 @@ axrdb3 [rdb3 lrdb3] wrdb3 window_xor
 adclr clr0 lclr span_100n
 axclr [clr0 lclr] wclr window_xor
 
-awindow [waz0 waz1 waz2 waz3 wn10 wn11 wn12 wn13 wout0 wout1 wout2 wout3 woutl0 woutl1 woutl2 woutl3
+awindow [waz0 waz1 waz2 waz3 wout0 wout1 wout2 wout3 woutl0 woutl1 woutl2 woutl3
 + wrx0 wrx1 wrx2 wrx3 wsd wsu wrdb0 wrdb1 wrdb2 wrdb3 wclr] window window_or
 
 * ring oscillator, running from the end of reset
@@ -230,6 +232,15 @@ atrain_gate [window train_clock] train window_and
 atrain_mark [train] [train_mark] train_bridge
 .model train_bridge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 RTRAIN train_mark 0 1meg
+
+* the finer train for the first inverters
+awfine [wn10 wn11 wn12 wn13] wfine window_or
+afine_osc [rst_n fine_back] fine_clock fine_nand
+.model fine_nand d_nand rise_delay=5n fall_delay=5n
+afine_back fine_clock fine_back train_loop
+afine_gate [wfine fine_clock] fine window_and
+afine_mark [fine] [fine_mark] train_bridge
+RFINE fine_mark 0 1meg
 
 XSLICE d0l d1l d2l d3l d4l d5l d6l d7l bitxl sel0l sel1l sel2l sel3l rstb0l rstb1l rstb2l rstb3l
 + wen0l wen1l wen2l wen3l clr0l clr1l clr2l clr3l rsel0l rsel1l rsel2l rsel3l prenl az0l az1l az2l az3l

@@ -142,11 +142,11 @@ Performance
      - conv does not finish (below)
 
 The forced codes 20, 85, 170 and 235 are not measured in CI yet, because the whole-slice
-conversion bench costs more than its 30 CPU minutes. In runs outside CI it reaches its end at
-ss_cold, sf_cold and fs_hot in 51 to 55 CPU minutes and decodes every forced code within 1 LSB
-(19, 84, 170, 235 at ss_cold, 20, 85, 170, 236 at sf_cold and 19, 85, 170, 235 at fs_hot),
-while at tt it ends at 114 us and at ff_hot at 301 us, where a comparator's first inverter
-flips back faster than Newton converges. The design notes give the mechanism and the next fix. Two figures from runs outside CI miss
+conversion bench costs more than its 30 CPU minutes. In runs outside CI it reaches its end at tt
+in 58 CPU minutes and decodes 20, 85, 170 and 235 exactly, and an earlier form of the bench
+(without the finer step train on the comparators' first inverters) reached its end at ss_cold,
+sf_cold and fs_hot in 51 to 55 CPU minutes and decoded every forced code within 1 LSB.
+The design notes give the mechanism. Two figures from runs outside CI miss
 their design budgets. SN droops 3.97 mV over 560 us at tap 0 at ff_hot (budget 0.5 mV), and the
 autozero pedestal leaves its window of -1 to +3 mV at tap 255 at ff_hot (+3.95 mV) and sf_cold
 (+3.19 mV) and at tap 0 at ss_cold (-1.34 mV), in the pedestal bench. Both stand in signoff/pending.

@@ -144,7 +144,8 @@ Fast flips at the end of constant-current ramps (open)
    Outside CI it then runs to the end at ss_cold, sf_cold and fs_hot (51 to 55 CPU minutes) and
    decodes every code within 1 LSB, while tt ends at 114 us (block 2's first inverter flipping
    back as RAMP slews down through its SN during a row read, in steps of about 5 ns) and ff_hot
-   at 301 us.
+   at 301 us. With the first-inverter windows opened at 0.1 V and marked every 5 ns the run at
+   tt reaches its end too (58 CPU minutes) and decodes 20, 85, 170 and 235 exactly.
 
 Cost of the whole conversion (open)
    One Newton iteration of the slice costs about 16.5 ms, 80 % of it in evaluating about 1700
@@ -159,7 +160,7 @@ Cost of the whole conversion (open)
    because ngspice restarts at a tenth of the gap after every breakpoint, so marks every 20 ns
    cost 40 % less than every 10 ns and ended the run at the same place at tt. Tolerances move
    little (on the first 20 us at tt: chgtol 1e-13 saves 12 %, trtol 20 saves 8 %, reltol 2e-3
-   saves 5 %). A run of the committed bench that finishes costs 51 to 55 CPU minutes. Meeting
+   saves 5 %). A run of the bench that finishes costs 51 to 58 CPU minutes. Meeting
    the budget needs fewer device evaluations an iteration or fewer edges in a conversion,
    which are changes to the plan, not to the bench.
 

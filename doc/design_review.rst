@@ -123,9 +123,9 @@ not addressed yet and stand in signoff/pending where they name a figure.
        shunt gate at an autozero opening, a comparator flipping after a large RAMP move, the
        starved inverter's pull-up), where the kit's PSP103 has no Newton limiting. The bench
        starts from a solved operating point and marks small steps after those events and ahead
-       of each comparator's flip. Outside CI it now finishes at ss_cold, sf_cold and fs_hot and
-       decodes every code within 1 LSB, in 51 to 55 CPU minutes, and ends at 114 us at tt and
-       301 us at ff_hot.
+       of each comparator's flip. Outside CI it now finishes at tt in 58 CPU minutes and decodes
+       the four codes exactly; without the finest train it finished at ss_cold, sf_cold and
+       fs_hot within 1 LSB. CI still stops it at 30 minutes.
      - conv at every corner in CI (the code rows stay in signoff/pending); Design notes,
        section Whole-slice conversion bench; the recorded attempts on the whole conversion
    * - 22

@@ -79,14 +79,20 @@ train).
      - tt 114.0 us, ff_hot 301.2 us; ss_cold, sf_cold and fs_hot run to the end and decode
        19, 84, 170, 235, then 20, 85, 170, 236, then 19, 85, 170, 235
      - 863 (tt) and 2,018 (ff_hot) to an end, 3,046 to 3,328 to the finish
+   * - and the first-inverter windows opened at 0.1 V instead of 0.3 V, with their own train
+       marking every 5 ns
+     - tt runs to the end and decodes 20, 85, 170, 235; the other corners were not run to the
+       end with this bench
+     - 3,484 (tt)
 
 The end at tt (114.0 us) comes as block 2's first inverter flips back while RAMP slews down
 through its SN after plane 3, during a row read, in steps of about 5 ns that a window had
 already shortened.
 
-Result: the bench with both new windows and marks every 20 ns is the committed one. Outside CI
-it runs the whole conversion at ss_cold, sf_cold and fs_hot and decodes every forced code within
-1 LSB, but a finished run costs 51 to 55 CPU minutes against the budget of 30, so CI stops it.
-Without any window the conversion already needs about 44 CPU minutes at tt (above), so the
-budget needs a change to the plan (fewer device evaluations an iteration or fewer edges), not to
-the bench. The starved inverter's flip back still ends the run at tt and ff_hot.
+Result: the bench with both new windows, marks every 20 ns and the finer train for the first
+inverters is the committed one. Outside CI it runs the whole conversion at tt and decodes the
+four forced codes exactly, and without the finer train it ran to the end at ss_cold, sf_cold
+and fs_hot within 1 LSB. A finished run costs 51 to 58 CPU minutes against the budget of 30, so
+CI stops it. Without any window the conversion already needs about 44 CPU minutes at tt
+(above), so the budget needs a change to the plan (fewer device evaluations an iteration or
+fewer edges), not to the bench.
