@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit 039ae78, verdict OPEN.
+From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit c40e4db, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | Forced code 170 decodes within 1 LSB | at least 169, at most 171 |  |  |  |  |  | not measured |
 | Forced code 235 decodes within 1 LSB | at least 234, at most 236 |  |  |  |  |  | not measured |
 | Power per shared-comparator block during a conversion | at most 7 |  | uW |  |  |  | not measured |
-| Offset sigma after autozero | at most 4 |  | mV |  |  |  | not measured |
-| Offset sigma after autozero, stretch | at most 2 |  | mV |  |  |  | not measured (stretch) |
-| Offset sigma before autozero, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| Offset sigma after autozero | at most 4 | 0.44259 | mV | tt, sigma of 30 samples | 0.44259 | 0.44259 | met on the schematic |
+| Offset sigma after autozero, stretch | at most 2 | 0.44259 | mV | tt, sigma of 30 samples | 0.44259 | 0.44259 | met on the schematic (stretch) |
+| Offset sigma before autozero, reported | no limit | 5.5652 | mV | tt, sigma of 30 samples | 5.5652 | 5.5652 | measured on the schematic (stretch) |
 | Input-referred noise of comparator and input node (.noise estimate plus autozero kT/C) | at most 1 | 0.68773 | mV | ff_hot | 0.51759 | 0.68773 | met on the schematic |
 | Comparator delay at 2 mV overdrive, slow cold | at most 1 | 0.58648 | us | ss_cold | 0.58648 | 0.58648 | met on the schematic |
 | Phase margin of the comparator in its autozero loop | at least 45 | 92.437 | deg | ss_cold | 92.437 | 95.769 | met on the schematic |
@@ -54,17 +54,17 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | Ramp buffer supply current | at most 60 | 38.626 | uA | ff_hot | 38.464 | 38.626 | met on the schematic |
 | Phase margin of the ramp buffer at unity gain with the 4 pF line | at least 45 | 66.472 | deg | ff_hot | 66.472 | 72.618 | met on the schematic |
 | Latch pattern errors after write, hold and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| INL over a 256-level sweep of 64 blocks (model) | at most 1.5 |  | LSB |  |  |  | not measured |
-| DNL over a 256-level sweep of 64 blocks (model), stretch | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Model's code for forced code 20, typical | at least 18, at most 22 |  |  |  |  |  | not measured |
-| Model's code for forced code 85, typical | at least 83, at most 87 |  |  |  |  |  | not measured |
-| Model's code for forced code 170, typical | at least 168, at most 172 |  |  |  |  |  | not measured |
-| Model's code for forced code 235, typical | at least 233, at most 237 |  |  |  |  |  | not measured |
+| INL over a 256-level sweep of 64 blocks (model) | at most 1.5 | 0.4534 | LSB | ff_hot | 0.3389 | 0.4534 | met on the schematic |
+| DNL over a 256-level sweep of 64 blocks (model), stretch | at most 0.5 | 0.377 | LSB | ff_hot | 0.2512 | 0.377 | met on the schematic (stretch) |
+| Model's code for forced code 20, typical | at least 18, at most 22 | 20 |  | tt | 20 | 20 | met on the schematic |
+| Model's code for forced code 85, typical | at least 83, at most 87 | 84 |  | tt | 84 | 84 | met on the schematic |
+| Model's code for forced code 170, typical | at least 168, at most 172 | 169 |  | tt | 169 | 169 | met on the schematic |
+| Model's code for forced code 235, typical | at least 233, at most 237 | 235 |  | tt | 235 | 235 | met on the schematic |
 | Sequencer bench failures (self-checking, around the model) | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 97.09 | ns | tt | 97.09 | 97.09 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1024 | ns | tt | 0.1024 | 0.1024 | met |
+| Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- end of results -->
 
 ## Commands
