@@ -94,10 +94,16 @@ def wrdata_values(path: Path) -> np.ndarray:
     return data
 
 
-def dac_levels(taps_file: Path, transfer_file: Path) -> np.ndarray:
+def string_taps(taps_file: Path) -> np.ndarray:
+    """The 257 node voltages of the string, VREFL to VREFH, from one operating point."""
     taps = wrdata_values(taps_file)[0, 1::2]
     if len(taps) != 257:
         raise BenchError(f"{taps_file}: {len(taps)} taps, expected 257")
+    return taps
+
+
+def dac_levels(taps_file: Path, transfer_file: Path) -> np.ndarray:
+    taps = string_taps(taps_file)
     transfer = wrdata_values(transfer_file)
     sweep, ramp = transfer[:, 0], transfer[:, 1]
     if sweep[0] > taps[0] or sweep[-1] < taps[255]:
@@ -112,10 +118,7 @@ def unit_sigma(taps_file: Path) -> float:
     (r3_cmc smm_rsh 1.5 %, smm_w and smm_l 0.01 um). The unit's share of the voltage drop along
     the 256-unit string is its resistance against the mean.
     """
-    taps = wrdata_values(taps_file)[0, 1::2]
-    if len(taps) != 257:
-        raise BenchError(f"{taps_file}: {len(taps)} taps, expected 257")
-    drops = np.diff(taps)
+    drops = np.diff(string_taps(taps_file))
     return float(np.std(drops, ddof=1) / np.mean(drops))
 
 
