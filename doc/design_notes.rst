@@ -203,3 +203,13 @@ Ramp DAC operating point
    Gmin stepping took about 2000 iterations on the 256-unit string and its switch tree before
    it settled. A .nodeset on IBIAS, VBN, RAMP and FB in the rbuf bench brings it to the first
    try.
+
+Model
+-----
+
+Offset samples of the model bench stalled at a 5 ns autozero edge
+   With the offset bench's 5 ns opening edge, one of the model bench's eight offset samples
+   (seed 202 at ff_hot) ended in "timestep too small" at IBIAS, the same Newton runaway as the
+   old offset sample 6. The model bench's samples now open the switch with a 50 ns edge. That
+   moves the trip by up to 0.6 mV, so the model takes only their spread, and the pedestal comes
+   from the nominal deck with the 5 ns edge (model bench at the five corners, doc/model.rst).
