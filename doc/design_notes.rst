@@ -212,4 +212,5 @@ Offset samples of the model bench stalled at a 5 ns autozero edge
    (seed 202 at ff_hot) ended in "timestep too small" at IBIAS, the same Newton runaway as the
    old offset sample 6. The model bench's samples now open the switch with a 50 ns edge. That
    moves the trip by up to 0.6 mV, so the model takes only their spread, and the pedestal comes
-   from the nominal deck with the 5 ns edge (model bench at the five corners, doc/model.rst).
+   from the nominal deck with the 5 ns edge (model bench at the five corners; Real-number model,
+   section Blocks and equations).
