@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit c40e4db, verdict OPEN.
+From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit ee296b6, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
