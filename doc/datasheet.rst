@@ -161,4 +161,19 @@ steps of 2 us (1 step in plane 7, 128 in plane 0), BITX changes 125 ns before ea
 plane's first boundary. The sequencer's gates alone in ngspice take 571 us from start to the
 last read, 510 us of them in RAMP steps.
 
+In normal mode the sequencer selects one pixel of every block and resets it together with SN at
+the reset code (tap 230), stores the offset, lets it integrate and converts it. The other three
+pixels of each block are held in reset (RSTB low, SEL open) from START until BUSY falls, so no
+unselected photodiode floats under light.
+
+The sequencer's bench (``benches/logic.sv``, in Icarus) drives a behavioural slice of four
+rows (``khabit_slice_model``) from the sequencer's outputs alone. RAMP settles to the ideal tap
+as the buffer model does, a comparator flips after the comparator model's delay at its
+overdrive, and SN keeps RAMP plus a 1 mV pedestal when AZ opens. The bench converts every code
+in TEST, three light levels in normal mode, and conversions after a reset, with START held high
+and after TEST changes while idle. It decodes DOUT and counts wrong codes and broken control
+rules, for example an unselected pixel out of reset while BUSY is high. It reports 0 failures
+over 296 codes in 4 to 9 CPU s (``signoff sim signoff/khabit.toml logic``), and 268 with the
+planted fault that moves each BITX change to the clock after its RAMP step.
+
 No curves are plotted yet. They follow the whole conversion run.

@@ -214,3 +214,19 @@ Offset samples of the model bench stalled at a 5 ns autozero edge
    moves the trip by up to 0.6 mV, so the model takes only their spread, and the pedestal comes
    from the nominal deck with the 5 ns edge (model bench at the five corners; Real-number model,
    section Blocks and equations).
+
+Sequencer
+---------
+
+Unselected photodiodes floated in normal mode
+   Outside TEST the sequencer drove RSTB high for every pixel and pulled low only the one being
+   converted, so the other three photodiodes of each block floated for the whole conversion.
+   Under bright light such a photodiode falls below ground, its select NMOS (gate at 0 V) starts
+   to conduct and drains SN (design review, case 20). The sequencer now pulls every RSTB low when
+   a normal-mode conversion starts and, as before, releases only the converted pixel halfway
+   through its autozero. The others stay in reset until the conversion ends. TEST is untouched.
+   The conv bench's sequencer, simulated in Icarus before and after the change as RTL and as the
+   Yosys gate netlist, gives the same outputs on each of 5,800 clocks, a reset included. The
+   logic bench counts a pixel that
+   is neither converted nor in reset while BUSY is high. The old sequencer broke that rule 18
+   times there, and the repaired one does not.

@@ -99,11 +99,11 @@ its fix and the run that covers it. The conv bench does not finish a whole conve
 Review of the first landing
 ---------------------------
 
-The landed channel was read netlist by netlist and its conv bench was run outside CI. The two
-cases below concern the cost of that bench. The other cases of that review (SN droop, the
-pedestal at ff_hot, SN following RAMP, the autozero headroom,
-the latch bench's start, the delay at ff_hot and the floating photodiodes in normal mode) are
-not addressed yet and stand in signoff/pending where they name a figure.
+The landed channel was read netlist by netlist and its conv bench was run outside CI. Cases 12
+and 22 below concern the cost of that bench, and case 20 the sequencer. The other cases of that
+review (SN droop, the pedestal at ff_hot, SN following RAMP, the autozero headroom, the latch
+bench's start and the delay at ff_hot) are not addressed yet and stand in signoff/pending where
+they name a figure.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,17 @@ not addressed yet and stand in signoff/pending where they name a figure.
        fs_hot within 1 LSB. CI still stops it at 30 minutes.
      - conv at every corner in CI (the code rows stay in signoff/pending); Design notes,
        section Whole-slice conversion bench; the recorded attempts on the whole conversion
+   * - 20
+     - In normal mode the sequencer held only the converted pixel's RSTB low and let the other
+       three photodiodes float. At tt, pixel 0 converting and pixel 1 at 100 pA, PD1 (30 fF)
+       falls below ground in about 0.6 ms, its select NMOS (gate at 0 V) conducts about 1 nA,
+       and SN loses about 0.57 pC in one conversion, so pixel 0 reads 0.
+     - high
+     - Every pixel other than the converted one stays in reset (RSTB low, SEL open) from the
+       start of a normal-mode conversion to its end. TEST is unchanged.
+     - logic bench, which counts an unselected pixel out of reset while BUSY is high (0 with
+       the fix, 18 without); the light bench with a bright unselected pixel, not
+       built yet (listed in signoff/pending)
    * - 22
      - 30 CPU minutes buy about 35,000 points, and the measured event costs add up to more.
      - medium

@@ -1,8 +1,9 @@
 // Sequencer for a column slice of KHABIT blocks, one pixel of each block per conversion.
 // In TEST it forces each row's input node to its code through the autozero path; in normal
-// mode it resets, autozeroes and integrates the selected pixel. It then walks the eight Gray
-// bit planes, with BITX set one clock ahead of each RAMP step, and reads every row's latch
-// onto the column between planes, so DOUT carries one bit a row and plane, MSB plane first.
+// mode it resets, autozeroes and integrates the selected pixel and keeps the other three in
+// reset until the conversion ends. It then walks the eight Gray bit planes, with BITX set one
+// clock ahead of each RAMP step, and reads every row's latch onto the column between planes,
+// so DOUT carries one bit a row and plane, MSB plane first.
 // Reset holds every autozero switch closed and every latch cleared, so no node floats.
 
 `timescale 1ns/1ps
@@ -141,7 +142,7 @@ module khabit_sequencer #(
               state <= RESET;
               dac <= RESET_CODE;
               sel[pixel] <= 1'b1;
-              rstb[pixel] <= 1'b0;
+              rstb <= '0;
             end
           end
         end

@@ -94,10 +94,10 @@ under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last l
 | Folder | Contents |
 |---|---|
 | spice/ | One SPICE subcircuit a block, and the block and slice levels above |
-| benches/ | ngspice benches, the photodiode bench model, the conv bench's sequencer wrapper and the sequencer's reset test |
-| rtl/ | The sequencer in SystemVerilog |
+| benches/ | ngspice benches, the photodiode bench model, the conv bench's sequencer wrapper, and the sequencer's logic bench and reset test |
+| rtl/ | The sequencer in SystemVerilog, and in rtl/model the real-number model and the behavioural slice of the logic bench |
 | khabit/ | Python measurements: Gray decoding and the conv bench's decode |
 | tools/ | Generators: the ramp DAC netlist, the sequencer's XSPICE netlist, this README's table |
 | signoff/ | The signoff configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
 | doc/ | Datasheet, design review, design notes |
