@@ -163,6 +163,10 @@ Cost of the whole conversion (open)
    saves 5 %). A run of the bench that finishes costs 51 to 58 CPU minutes. Meeting
    the budget needs fewer device evaluations an iteration or fewer edges in a conversion,
    which are changes to the plan, not to the bench.
+   A later round cut the guard marks to the one at 50 ps. That run finished at tt with 23 %
+   fewer points and the same codes, but ended sf_cold at 193 us, and a charge tolerance of 1e-13
+   or trapezoidal integration moved SN by up to 0.9 mV (fifth recorded attempt on the whole
+   conversion).
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
