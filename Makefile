@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ corners mismatch flow model-sweep tester pytest signoff test clean
+.PHONY: all rtl typ corners crossings mismatch flow model-sweep tester plots pytest signoff test clean
 
 all: rtl
 
@@ -34,6 +34,14 @@ corners: rtl
 	done
 	@echo "results: build/corners/*/spec/table.md"
 
+# the block benches at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := rbuf azloop noise delay latch offset pedestal
+
+crossings: rtl
+	$(SIGNOFF) sim signoff/crossings/khabit-crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@echo "results: build/crossings/spec/table.md"
+
 # the 30 seeded mismatch samples of the offset bench at tt
 mismatch:
 	$(SIGNOFF) sim signoff/khabit.toml offset --samples 30 --out build/mismatch/offset
@@ -55,6 +63,22 @@ model-sweep:
 # the tester's verdict on the first SWEEP blocks of that sweep
 tester: model-sweep
 	$(PYTHON) -m khabit.tester build/model/transfer.csv build/model/model.log --blocks $(SWEEP)
+
+# the datasheet's plots from a whole signoff run (RUN); the plane plot reruns its conv deck at tt
+# to 80 us with the plotted nodes written out
+RUN ?= build/signoff/khabit
+RUN_NAME ?= signoff run at $(shell git rev-parse --short HEAD)
+PLANE ?= build/plane/plane.dat
+PLANE_NAME ?= conv at tt to 80 us, deck of the $(RUN_NAME)
+
+$(PLANE):
+	$(PYTHON) tools/conv_plane.py $(RUN)/spec/conv/tt $(dir $(PLANE))
+
+plots: $(PLANE)
+	mkdir -p doc/plots
+	PYTHONPATH=. $(PYTHON) tools/plot_transfer.py $(RUN)/spec/model/tt/transfer.csv doc/plots/model_transfer.png --run "$(RUN_NAME)"
+	PYTHONPATH=. $(PYTHON) tools/plot_offset.py $(RUN)/spec/offset doc/plots/offset.png --run "$(RUN_NAME)"
+	PYTHONPATH=. $(PYTHON) tools/plot_plane.py $(PLANE) doc/plots/conv_plane.png --start-us 47.5 --stop-us 61 --run "$(PLANE_NAME)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

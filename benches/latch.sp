@@ -15,6 +15,10 @@ KHABIT latch: one block writes a pattern and its complement, holds 300 us, reads
 VDDA vdda 0 PWL(0 0 0.2u {vdd})
 VDDL vddl 0 PWL(0 0 0.2u {vddl})
 IBIAS vdda ibias 1u
+* bias line to the pad, 1 pF
+* Without it IBIAS is a node of a few fF behind 35 kOhm, and the run stalled there at the
+* reads after the hold at 0 C (3.6 V, and 3.0 V with fast passives).
+CIBIAS ibias 0 1p
 XBIAS ibias vbn vbc vdda 0 bias
 VREFLS vrefl_s 0 1.2
 RREFL vrefl_s vrefl 1k

@@ -74,10 +74,12 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235 |
 | `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/ |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
+| `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow, in build/flow/ |
 | `make model-sweep` | The real-number model's 256-level transfer curve at tt, in build/model/ |
 | `make tester SWEEP=64` | Codes, INL, DNL and the gain and offset spread of 64 model blocks, then PASS or FAIL |
+| `make plots RUN=...` | The datasheet's plots in doc/plots/ from the folder of a whole signoff run, rerunning its conv deck at tt to 80 us for the plane plot (needs matplotlib) |
 
 `make core` is not built yet; signoff/pending lists it.
 
