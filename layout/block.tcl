@@ -1,0 +1,387 @@
+# KHABIT shared-comparator block, drawn from the kit's device generators
+
+set out [expr {[info exists env(BLOCK_GDS)] ? $env(BLOCK_GDS) : "build/layout/block.gds"}]
+
+set pitch 0.48
+set half 0.1
+set ports {PD0 PD1 PD2 PD3 VRST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
+    RSTB0 RSTB1 RSTB2 RSTB3 AZ AZB WEN0 WEN1 WEN2 WEN3 CLR0 CLR1 CLR2 CLR3
+    RSEL0 RSEL1 RSEL2 RSEL3 RDB COL RAMP BITX VBN VBC VREFL VDDA VSS}
+
+proc snap {v} {expr {round($v * 200.0) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# device rows
+
+# The generator takes the width of one finger.
+proc device_options {w l nf} {
+    list w [expr {double($w) / $nf}] l $l nf $nf guard 1 gtc 0 glc 0 grc 0 gbc 1 viasrc 0 viadrn 0 viagate 0 full_metal 0
+}
+
+# The kit's generator gives a device's outline only once drawn, so each size is drawn once,
+# read and deleted, and kept here.
+proc outline {kind w l nf} {
+    global outlines
+    set key "$kind $w $l $nf"
+    if {![info exists outlines($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_hv_$kind probe {*}[device_options $w $l $nf]
+        set outlines($key) [cellname property [instance list celldef probe] FIXED_BBOX]
+        select cell probe
+        delete
+    }
+    return $outlines($key)
+}
+
+# A device is {name kind w l nf drain gate source bulk}, and {gap G} widens the next space.
+proc group_width {devices} {
+    set total 0.0
+    set gap 1.5
+    set first 1
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} {set gap [lindex $entry 1]; continue}
+        lassign $entry name kind w l nf
+        set bbox [outline $kind $w $l $nf]
+        if {!$first} {set total [expr {$total + $gap}]}
+        set total [expr {$total + [lindex $bbox 2] - [lindex $bbox 0]}]
+        set gap 1.5
+        set first 0
+    }
+    return $total
+}
+
+# Lowest bulk via and highest gate via of a row, from its row line.
+proc row_reach {devices} {
+    set low 0.0
+    set high 0.0
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} continue
+        lassign $entry name kind w l nf
+        set bbox [outline $kind $w $l $nf]
+        set low [expr {min($low, [lindex $bbox 1] - 0.3)}]
+        set high [expr {max($high, [lindex $bbox 3] + 0.55)}]
+    }
+    list $low $high
+}
+
+proc row_nets {devices} {
+    set down {}
+    set up {}
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} continue
+        lassign $entry name kind w l nf drain gate source bulk
+        lappend down $drain $source $bulk
+        lappend up $gate
+    }
+    list [llength [lsort -unique $down]] [llength [lsort -unique $up]]
+}
+
+# Via1 with the Metal1 around it that the deck wants (0.01, end caps 0.05 along y).
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.12}] [expr {$y - 0.17}] [expr {$x + 0.12}] [expr {$y + 0.17}]
+    square via1 $x $y 0.2
+}
+
+# Places devices left to right from x0 on the row line y and records their terminals.
+# The guard ring has contacts on its lower side only, so that the gate leaves upwards and a
+# single finger's drain and source leave sideways on Metal1. The vias of the generator sit
+# too close to the gate contacts of the small thick-oxide devices, so the script places its own.
+proc place_group {row devices x0 y} {
+    global terminals
+    set x $x0
+    set gap 1.5
+    set first 1
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "gap"} {set gap [lindex $entry 1]; continue}
+        lassign $entry name kind w l nf drain gate source bulk
+        if {!$first} {set x [expr {$x + $gap}]}
+        set gap 1.5
+        set first 0
+
+        set bbox [outline $kind $w $l $nf]
+        lassign $bbox left bottom right top
+        set ox [snap [expr {$x - $left}]]
+        set x [expr {$ox + $right}]
+        box values [snap [expr {$ox + $left}]] [snap [expr {$y + $bottom}]] \
+            [snap [expr {$ox + $left}]] [snap [expr {$y + $bottom}]]
+        magic::gencell sg13g2::sg13_hv_$kind $name {*}[device_options $w $l $nf]
+
+        # drains and sources
+        set column [expr {$l + 0.38}]
+        set finger [expr {double($w) / $nf}]
+        if {$nf == 1} {
+            foreach net [list $drain $source] cx [list [expr {$ox - $column / 2.0}] [expr {$ox + $column / 2.0}]] \
+                vx [list [expr {$ox + $left - 0.45}] [expr {$ox + $right + 0.45}]] {
+                set inner [expr {$cx + ($vx > $cx ? -0.1 : 0.1)}]
+                rect metal1 [expr {min($inner, $vx)}] [expr {$y - 0.08}] [expr {max($inner, $vx)}] [expr {$y + 0.08}]
+                via1_at $vx $y
+                lappend terminals($row,down) [list $net $vx [expr {$y + 0.145}] metal2]
+            }
+        } else {
+            for {set i 0} {$i <= $nf} {incr i} {
+                set net [expr {$i % 2 == 0 ? $drain : $source}]
+                set cx [expr {$ox + ($i - $nf / 2.0) * $column}]
+                via1_at $cx $y
+                lappend terminals($row,down) [list $net $cx [expr {$y + 0.145}] metal2]
+            }
+        }
+
+        # gates, up through the open top of the ring
+        set vy [expr {$y + $top + 0.4}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set gx [expr {$ox + ($j + 0.5 - $nf / 2.0) * $column}]
+            rect metal1 [expr {$gx - 0.12}] [expr {$y + $finger / 2.0 + 0.2}] [expr {$gx + 0.12}] [expr {$vy + 0.17}]
+            square via1 $gx $vy 0.2
+
+            # the unused lower gate contact is too small a piece of Metal1 on its own
+            if {$l < 1} {
+                rect metal1 [expr {$gx - 0.3}] [expr {$y - $finger / 2.0 - 0.3}] [expr {$gx + 0.3}] [expr {$y - $finger / 2.0 - 0.14}]
+            }
+            lappend terminals($row,up) [list $gate $gx [expr {$vy - 0.145}] metal2]
+        }
+
+        # bulk, down from the ring's lower side under the first gate, clear of every contact column
+        set bx [expr {$ox + (0.5 - $nf / 2.0) * $column}]
+        set by [expr {$y + $bottom}]
+        rect metal1 [expr {$bx - 0.15}] [expr {$by - 0.3}] [expr {$bx + 0.15}] [expr {$by + 0.08}]
+        square via1 $bx [expr {$by - 0.12}] 0.2
+        lappend terminals($row,down) [list $bulk $bx [expr {$by - 0.12 + 0.145}] metal2]
+    }
+}
+
+# A centre group about x = 0, and side groups mirrored at equal distance from it.
+proc place_row {row y left centre right} {
+    global reach
+    set width [group_width $centre]
+    set half_width [expr {$width / 2.0}]
+    if {[llength $centre]} {place_group $row $centre [expr {-$half_width}] $y}
+    set edge [expr {[llength $centre] ? $half_width + 1.5 : 0.75}]
+    set side [group_width $right]
+    place_group $row $left [expr {-$edge - $side}] $y
+    place_group $row $right $edge $y
+    set reach [expr {max($reach, $edge + $side)}]
+}
+
+# One metal3 track a net; each terminal drops onto its own track through a via.
+proc route_channel {channel list start direction} {
+    global pitch tracks
+    set nets [lsort -unique [lmap t $list {lindex $t 0}]]
+    set step [expr {$direction eq "down" ? -$pitch : $pitch}]
+    set index 0
+    foreach net $nets {
+        set ty [snap [expr {$start + $index * $step}]]
+        set xs {}
+        foreach terminal $list {
+            lassign $terminal tnet tx tend layer
+            if {$tnet ne $net} continue
+            set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
+            if {$direction eq "down"} {
+                rect $layer [expr {$tx - 0.1}] [expr {$ty - 0.15}] [expr {$tx + 0.1}] $tend
+            } else {
+                rect $layer [expr {$tx - 0.1}] $tend [expr {$tx + 0.1}] [expr {$ty + 0.15}]
+            }
+            square $via $tx $ty 0.2
+            lappend xs $tx
+        }
+        lappend tracks($net) [list $channel $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        incr index
+    }
+}
+cellname create block
+load block
+select top cell
+
+# four latches, mirrored about the block axis
+proc latch {k} {
+    list \
+        [list MW1_$k nmos 0.3 1 1 BITX WR NW$k VSS] \
+        [list MW2_$k nmos 0.3 1 1 NW$k WEN$k STORE$k VSS] \
+        [list MC_$k nmos 0.3 1 1 STORE$k CLR$k VSS VSS] \
+        [list MR_$k nmos 0.5 0.45 1 NR$k STORE$k RDB VSS] \
+        [list MS_$k nmos 0.5 0.45 1 COL RSEL$k NR$k VSS]
+}
+set latch_left [concat [latch 0] [latch 1]]
+set latch_right [concat [lreverse [latch 2]] [lreverse [latch 3]]]
+
+# comparator NMOS: the input pair as ABBA between dummies, then the pixel selects outside
+set ncmp_centre {
+    {MI1S nmos 0.2 4 1 NS1 VBN VSS VSS}
+    {MI1N nmos 0.3 0.45 1 N1 OUT NS1 VSS}
+    {MI2N nmos 0.3 0.45 1 N2 N1 VSS VSS}
+    {MI3N nmos 0.5 0.45 1 WR N2 VSS VSS}
+    {MT nmos 2 4 1 TAIL VBN VSS VSS}
+    {MDUM0 nmos 2 1 1 VSS VSS VSS VSS}
+    {M1A nmos 2 1 1 NA RAMP TAIL VSS}
+    {M2A nmos 2 1 1 NX SN TAIL VSS}
+    {M2B nmos 2 1 1 TAIL SN NX VSS}
+    {M1B nmos 2 1 1 TAIL RAMP NA VSS}
+    {MDUM1 nmos 2 1 1 VSS VSS VSS VSS}
+    {MC nmos 2 0.5 1 OUT CG NX VSS}
+    {MGNS nmos 0.2 4 1 NGS VBN VSS VSS}
+    {MGNN nmos 0.3 0.45 1 GN AZB NGS VSS}
+    {MGPN nmos 0.3 0.45 1 GP AZ VSS VSS}
+    {MSHN nmos 0.6 0.45 1 SHG GN VSS VSS}
+    {MS1N nmos 0.6 0.45 1 OUT GN NM VSS}
+    {MS2N nmos 0.7 0.45 1 NM GN SN VSS}
+    {MSH nmos 0.3 0.45 1 NM SHG VREFL VSS}
+    {MD2N nmos 0.3 0.45 1 SN GP SN VSS}
+}
+set ncmp_left {
+    {MS0N nmos 0.3 0.5 1 PD0 SEL0 SN VSS}
+    {MS1N_PIX nmos 0.3 0.5 1 PD1 SEL1 SN VSS}
+}
+set ncmp_right {
+    {MS2N_PIX nmos 0.3 0.5 1 SN SEL2 PD2 VSS}
+    {MS3N_PIX nmos 0.3 0.5 1 SN SEL3 PD3 VSS}
+}
+
+# comparator PMOS: the Wilson pair as ABBA, the follower and the cascode device in their own wells
+set pcmp_centre {
+    {MI1P pmos 0.3 4 1 N1 OUT VDDA VDDA}
+    {MI2P pmos 0.6 0.4 1 N2 N1 VDDA VDDA}
+    {MI3P pmos 1 0.4 1 WR N2 VDDA VDDA}
+    {MGNP pmos 0.3 0.4 1 GN AZB VDDA VDDA}
+    {MGPS pmos 0.3 1 1 NPS VBC VDDA VDDA}
+    {MGPP pmos 0.3 0.4 1 GP AZ NPS VDDA}
+    {MSHP pmos 0.3 4 1 SHG GN VDDA VDDA}
+    {gap 3.5}
+    {MF pmos 8 1 4 VSS RAMP CG CG}
+    {gap 3.5}
+    {MP3 pmos 4 0.5 1 OUT NA NB NB}
+    {gap 3.5}
+    {MP1A pmos 8 1 4 NB NB VDDA VDDA}
+    {MP2A pmos 8 1 4 NA NB VDDA VDDA}
+    {MP2B pmos 8 1 4 NA NB VDDA VDDA}
+    {MP1B pmos 8 1 4 NB NB VDDA VDDA}
+    {MFS pmos 0.3 1 1 CG VBC VDDA VDDA}
+    {MS1P pmos 0.3 0.4 1 OUT GP NM VDDA}
+    {MS2P pmos 0.3 0.4 1 NM GP SN VDDA}
+}
+set pcmp_left {
+    {MS0P pmos 0.3 0.5 1 PD0 SELB0 SN VDDA}
+    {MR0 pmos 0.5 0.5 1 PD0 RSTB0 VRST VDDA}
+    {MS1P_PIX pmos 0.3 0.5 1 PD1 SELB1 SN VDDA}
+    {MR1 pmos 0.5 0.5 1 PD1 RSTB1 VRST VDDA}
+}
+set pcmp_right {
+    {MR2 pmos 0.5 0.5 1 VRST RSTB2 PD2 VDDA}
+    {MS2P_PIX pmos 0.3 0.5 1 SN SELB2 PD2 VDDA}
+    {MR3 pmos 0.5 0.5 1 VRST RSTB3 PD3 VDDA}
+    {MS3P_PIX pmos 0.3 0.5 1 SN SELB3 PD3 VDDA}
+}
+
+# rows bottom up, each with its source and drain channel below and its gate channel above
+set rows {
+    latch latch_left {} latch_right
+    ncmp ncmp_left ncmp_centre ncmp_right
+    pcmp pcmp_left pcmp_centre pcmp_right
+}
+set reach 0.0
+set y 0.0
+foreach {row left centre right} $rows {
+    set devices [concat [set $left] [expr {$centre eq "" ? {} : [set $centre]}] [set $right]]
+    lassign [row_reach $devices] low high
+    lassign [row_nets $devices] down_count up_count
+    set terminals($row,down) {}
+    set terminals($row,up) {}
+
+    set ds_top [expr {$y + 0.3 + ($down_count - 1) * $pitch}]
+    set line [snap [expr {$ds_top + 0.5 - $low}]]
+    place_row $row $line [set $left] [expr {$centre eq "" ? {} : [set $centre]}] [set $right]
+    route_channel $row,down $terminals($row,down) $ds_top down
+
+    set gate_bottom [expr {$line + $high + 0.5}]
+    route_channel $row,up $terminals($row,up) $gate_bottom up
+    set y [expr {$gate_bottom + ($up_count - 1) * $pitch + 1.5}]
+}
+
+# capacitors above the rows: CSN on the axis, the latch capacitors two a side
+set caps {
+    {CS0 2.6 STORE0} {CS1 2.6 STORE1} {CSN 7.3 SN} {CS2 2.6 STORE2} {CS3 2.6 STORE3}
+}
+set cap_gap 2.0
+set cap_row_width 0.0
+foreach cap $caps {
+    set cap_row_width [expr {$cap_row_width + [lindex $cap 1] + 1.2 + $cap_gap}]
+}
+set cap_count [llength [lsort -unique [concat VSS [lmap c $caps {lindex $c 2}]]]]
+set cap_track_top [expr {$y + 0.3 + ($cap_count - 1) * $pitch}]
+set largest [expr {7.3 / 2.0 + 0.6}]
+set cap_line [snap [expr {$cap_track_top + 2.5 + $largest}]]
+set x [expr {-($cap_row_width - $cap_gap) / 2.0}]
+set cap_terminals {}
+foreach cap $caps {
+    lassign $cap name size top
+    set h [expr {$size / 2.0 + 0.6}]
+    set cx [snap [expr {$x + $h}]]
+    set x [expr {$x + 2 * $h + $cap_gap}]
+    set cy [snap [expr {$cap_line - $largest + $h}]]
+    box values [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]]
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+
+    # bottom plate straight down to VSS
+    set vx [expr {$cx - $h + 0.5}]
+    set vy [expr {$cy - $h + 0.5}]
+    square via4 $vx $vy 0.2
+    lappend cap_terminals [list VSS $vx [expr {$vy + 0.15}] metal4]
+
+    # top plate through a TopMetal1 strap onto a Metal5 landing below the plate
+    set px $cx
+    set py [expr {$cy - $h - 1.3}]
+    square metal5 $px $py 1.0
+    square via4 $px $py 0.2
+    square via5 $px $py 0.62
+    rect metal6 [expr {$px - 0.82}] [expr {$py - 0.82}] [expr {$px + 0.82}] $cy
+    lappend cap_terminals [list $top $px [expr {$py + 0.15}] metal4]
+}
+route_channel caps $cap_terminals $cap_track_top down
+
+# spines on metal4 to the right join each net's tracks across channels
+set spine_x [expr {$reach + 1.5}]
+foreach net [lsort [array names tracks]] {
+    set list $tracks($net)
+    if {[llength [lsort -unique [lmap t $list {lindex $t 0}]]] < 2} {
+        lassign [lindex $list 0] channel ty x1 x2
+        set x2 [expr {max($x2, $x1 + 0.7)}]
+        rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$x2 + 0.15}] [expr {$ty + 0.1}]
+        continue
+    }
+    set sx [snap $spine_x]
+    set spine_x [expr {$spine_x + $pitch}]
+    set ys {}
+    foreach track $list {
+        lassign $track channel ty x1 x2
+        rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$sx + 0.15}] [expr {$ty + 0.1}]
+        square via3 $sx $ty 0.2
+        lappend ys $ty
+    }
+    rect metal4 [expr {$sx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$sx + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+# port labels on each port's first track, and SN and WR for probes
+set index 0
+foreach net [concat $ports SN WR] {
+    lassign [lindex $tracks($net) 0] channel ty x1 x2
+    box values [snap [expr {$x1 - 0.1}]] [snap [expr {$ty - 0.1}]] [snap [expr {$x1 + 0.1}]] [snap [expr {$ty + 0.1}]]
+    label $net c metal3
+    if {$net in $ports} {
+        incr index
+        port make $index
+    }
+}
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+puts "block written to $out"
+quit -noprompt
