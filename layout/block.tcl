@@ -3,7 +3,7 @@
 set out [expr {[info exists env(BLOCK_GDS)] ? $env(BLOCK_GDS) : "build/layout/block.gds"}]
 
 set pitch 0.48
-set half 0.1
+set guarded {SN PD0 PD1 PD2 PD3 STORE0 STORE1 STORE2 STORE3}
 set ports {PD0 PD1 PD2 PD3 VRST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
     RSTB0 RSTB1 RSTB2 RSTB3 AZ AZB WEN0 WEN1 WEN2 WEN3 CLR0 CLR1 CLR2 CLR3
     RSEL0 RSEL1 RSEL2 RSEL3 RDB COL RAMP BITX VBN VBC VREFL VDDA VSS}
@@ -82,7 +82,24 @@ proc row_nets {devices} {
         lappend down $drain $source $bulk
         lappend up $gate
     }
-    list [llength [lsort -unique $down]] [llength [lsort -unique $up]]
+    list [llength [track_order $down]] [llength [track_order $up]]
+}
+
+# Held and floating nodes get a VSS track on either side, since a few femtofarads from a
+# switching gate line move SN or a latch node by tens of millivolts.
+proc track_order {nets} {
+    global guarded
+    set nets [lsort -unique $nets]
+    set order {}
+    foreach net $guarded {
+        if {$net ni $nets} continue
+        if {![llength $order]} {lappend order VSS}
+        lappend order $net VSS
+    }
+    foreach net $nets {
+        if {$net ni $order} {lappend order $net}
+    }
+    return $order
 }
 
 # Via1 with the Metal1 around it that the deck wants (0.01, end caps 0.05 along y).
@@ -174,11 +191,22 @@ proc place_row {row y left centre right} {
 # One metal3 track a net; each terminal drops onto its own track through a via.
 proc route_channel {channel list start direction} {
     global pitch tracks
-    set nets [lsort -unique [lmap t $list {lindex $t 0}]]
+    set order [track_order [lmap t $list {lindex $t 0}]]
     set step [expr {$direction eq "down" ? -$pitch : $pitch}]
+    set all [lmap t $list {lindex $t 1}]
+    set done {}
     set index 0
-    foreach net $nets {
+    foreach net $order {
         set ty [snap [expr {$start + $index * $step}]]
+        incr index
+
+        # a second track of a net, or one with no terminal here, is a shield across the channel
+        if {$net in $done || $net ni [lmap t $list {lindex $t 0}]} {
+            lappend tracks($net) [list $channel $ty [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+            continue
+        }
+        lappend done $net
+
         set xs {}
         foreach terminal $list {
             lassign $terminal tnet tx tend layer
@@ -193,7 +221,6 @@ proc route_channel {channel list start direction} {
             lappend xs $tx
         }
         lappend tracks($net) [list $channel $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        incr index
     }
 }
 cellname create block
@@ -249,10 +276,6 @@ set pcmp_centre {
     {MI1P pmos 0.3 4 1 N1 OUT VDDA VDDA}
     {MI2P pmos 0.6 0.4 1 N2 N1 VDDA VDDA}
     {MI3P pmos 1 0.4 1 WR N2 VDDA VDDA}
-    {MGNP pmos 0.3 0.4 1 GN AZB VDDA VDDA}
-    {MGPS pmos 0.3 1 1 NPS VBC VDDA VDDA}
-    {MGPP pmos 0.3 0.4 1 GP AZ NPS VDDA}
-    {MSHP pmos 0.3 4 1 SHG GN VDDA VDDA}
     {gap 3.5}
     {MF pmos 8 1 4 VSS RAMP CG CG}
     {gap 3.5}
@@ -263,6 +286,10 @@ set pcmp_centre {
     {MP2B pmos 8 1 4 NA NB VDDA VDDA}
     {MP1B pmos 8 1 4 NB NB VDDA VDDA}
     {MFS pmos 0.3 1 1 CG VBC VDDA VDDA}
+    {MGNP pmos 0.3 0.4 1 GN AZB VDDA VDDA}
+    {MSHP pmos 0.3 4 1 SHG GN VDDA VDDA}
+    {MGPS pmos 0.3 1 1 NPS VBC VDDA VDDA}
+    {MGPP pmos 0.3 0.4 1 GP AZ NPS VDDA}
     {MS1P pmos 0.3 0.4 1 OUT GP NM VDDA}
     {MS2P pmos 0.3 0.4 1 NM GP SN VDDA}
 }
@@ -313,7 +340,7 @@ set cap_row_width 0.0
 foreach cap $caps {
     set cap_row_width [expr {$cap_row_width + [lindex $cap 1] + 1.2 + $cap_gap}]
 }
-set cap_count [llength [lsort -unique [concat VSS [lmap c $caps {lindex $c 2}]]]]
+set cap_count [llength [track_order [concat VSS [lmap c $caps {lindex $c 2}]]]]
 set cap_track_top [expr {$y + 0.3 + ($cap_count - 1) * $pitch}]
 set largest [expr {7.3 / 2.0 + 0.6}]
 set cap_line [snap [expr {$cap_track_top + 2.5 + $largest}]]
@@ -345,27 +372,109 @@ foreach cap $caps {
 }
 route_channel caps $cap_terminals $cap_track_top down
 
-# spines on metal4 to the right join each net's tracks across channels
-set spine_x [expr {$reach + 1.5}]
+# Spines on Metal4 join a net's tracks across channels. Each sits near the middle of its
+# net's terminals, on the first free column, so that the starved gate lines (GN, GP) stay
+# short. A guarded net's spine has a VSS spine on either side.
+set metal4 {}
+foreach terminal $cap_terminals {
+    lassign $terminal net x top
+    lappend metal4 [list $x [expr {$cap_track_top - $cap_count * $pitch}] $top]
+}
+
+proc column_free {x low high} {
+    global metal4
+    foreach used $metal4 {
+        lassign $used ux ulow uhigh
+        if {abs($ux - $x) < 0.45 && $low < $uhigh + 0.5 && $high > $ulow - 0.5} {return 0}
+    }
+    return 1
+}
+
+# Nearest column to want where the column and width - 1 more on either side are free.
+proc free_column {want low high {width 1}} {
+    global pitch
+    for {set k 0} {$k < 400} {incr k} {
+        foreach x [list [expr {$want + $k * $pitch}] [expr {$want - $k * $pitch}]] {
+            set clear 1
+            for {set d [expr {1 - $width}]} {$d < $width} {incr d} {
+                if {![column_free [expr {$x + $d * $pitch}] $low $high]} {set clear 0; break}
+            }
+            if {$clear} {return $x}
+        }
+    }
+    error "no free Metal4 column near $want"
+}
+
+proc span {net} {
+    global tracks
+    set ys [lmap t $tracks($net) {lindex $t 1}]
+    list [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+set left_edge 0.0
+set right_edge 0.0
+foreach net [array names tracks] {
+    foreach track $tracks($net) {
+        set left_edge [expr {min($left_edge, [lindex $track 2])}]
+        set right_edge [expr {max($right_edge, [lindex $track 3])}]
+    }
+}
+
+# VSS runs the width of the block in every channel, with one spine at the right edge
+set vss_tracks {}
+foreach track $tracks(VSS) {
+    lassign $track channel ty
+    lappend vss_tracks [list $channel $ty $left_edge $right_edge]
+}
+set tracks(VSS) $vss_tracks
+lassign [span VSS] low high
+set spines(VSS) [list [snap [expr {$right_edge + 1.0}]]]
+lappend metal4 [list [lindex $spines(VSS) 0] $low $high]
+
 foreach net [lsort [array names tracks]] {
-    set list $tracks($net)
-    if {[llength [lsort -unique [lmap t $list {lindex $t 0}]]] < 2} {
-        lassign [lindex $list 0] channel ty x1 x2
+    if {$net eq "VSS" || [llength [lsort -unique [lmap t $tracks($net) {lindex $t 0}]]] < 2} continue
+    lassign [span $net] low high
+    set middle 0.0
+    foreach track $tracks($net) {set middle [expr {$middle + ([lindex $track 2] + [lindex $track 3]) / 2.0}]}
+    set want [snap [expr {$middle / [llength $tracks($net)]}]]
+    if {$net in $guarded} {
+        lassign [span VSS] vlow vhigh
+        set shield_low [expr {max($vlow, $low - 1.0)}]
+        set shield_high [expr {min($vhigh, $high + 1.0)}]
+        set x [free_column $want $shield_low $shield_high 2]
+        foreach side [list [expr {$x - $pitch}] [expr {$x + $pitch}]] {
+            set side [snap $side]
+            lappend metal4 [list $side $shield_low $shield_high]
+            rect metal4 [expr {$side - 0.1}] $shield_low [expr {$side + 0.1}] $shield_high
+            foreach track $tracks(VSS) {
+                set ty [lindex $track 1]
+                if {$ty > $shield_low + 0.15 && $ty < $shield_high - 0.15} {square via3 $side $ty 0.2}
+            }
+        }
+    } else {
+        set x [free_column $want $low $high]
+    }
+    set spines($net) [list [snap $x]]
+    lappend metal4 [list [snap $x] $low $high]
+}
+
+foreach net [lsort [array names tracks]] {
+    foreach track $tracks($net) {
+        lassign $track channel ty x1 x2
+        if {[info exists spines($net)]} {
+            set x1 [expr {min($x1, [tcl::mathfunc::min {*}$spines($net)])}]
+            set x2 [expr {max($x2, [tcl::mathfunc::max {*}$spines($net)])}]
+        }
         set x2 [expr {max($x2, $x1 + 0.7)}]
         rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$x2 + 0.15}] [expr {$ty + 0.1}]
-        continue
+        if {[info exists spines($net)]} {
+            foreach sx $spines($net) {square via3 $sx $ty 0.2}
+        }
     }
-    set sx [snap $spine_x]
-    set spine_x [expr {$spine_x + $pitch}]
-    set ys {}
-    foreach track $list {
-        lassign $track channel ty x1 x2
-        rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$sx + 0.15}] [expr {$ty + 0.1}]
-        square via3 $sx $ty 0.2
-        lappend ys $ty
+    if {[info exists spines($net)]} {
+        lassign [span $net] low high
+        foreach sx $spines($net) {rect metal4 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] $high}
     }
-    rect metal4 [expr {$sx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$sx + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
 
 # port labels on each port's first track, and SN and WR for probes
