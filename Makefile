@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ corners mismatch flow model-sweep tester pytest signoff test clean
+.PHONY: all rtl typ corners mismatch flow model-sweep tester pytest layout core signoff test clean
 
 all: rtl
 
@@ -59,8 +59,30 @@ tester: model-sweep
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the shared-comparator block, drawn by Magic from the kit's generators, in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/block.gds build/layout/block.spice
+
+# Magic in batch exits 0 after a Tcl error, so a missing GDS is what fails the step.
+build/layout/block.gds: layout/block.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no GDS from layout/block.tcl"; exit 1; }
+
+# LVS compares the block less its wire estimate, which the extraction replaces
+build/layout/block.spice: spice/block.spice
+	mkdir -p $(dir $@)
+	sed '/^[Cc]/d' $< > $@
+
+# layout, DRC, LVS, extraction and the extracted block at rest
+core: layout
+	$(SIGNOFF) run signoff/core.toml
+	@echo "results: build/signoff/core/report.json (layout build/layout/block.gds)"
+
 # every configuration, whole; signoff's last line is the verdict
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config; \
