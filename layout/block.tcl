@@ -73,9 +73,9 @@ proc row_reach {devices} {
     list $low $high
 }
 
-proc row_nets {devices} {
+proc row_nets {devices {extra {}}} {
     set down {}
-    set up {}
+    set up $extra
     foreach entry $devices {
         if {[lindex $entry 0] eq "gap"} continue
         lassign $entry name kind w l nf drain gate source bulk
@@ -212,7 +212,11 @@ proc route_channel {channel list start direction} {
             lassign $terminal tnet tx tend layer
             if {$tnet ne $net} continue
             set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
-            if {$direction eq "down"} {
+
+            # A Metal4 terminal is the centre of a via4. Its stub runs on past the via, because
+            # a landing next to its track would leave less Metal4 than the minimum area.
+            if {$layer eq "metal4"} {set tend [expr {$tend > $ty ? $tend + 0.7 : $tend - 0.7}]}
+            if {$tend > $ty} {
                 rect $layer [expr {$tx - 0.1}] [expr {$ty - 0.15}] [expr {$tx + 0.1}] $tend
             } else {
                 rect $layer [expr {$tx - 0.1}] $tend [expr {$tx + 0.1}] [expr {$ty + 0.15}]
@@ -277,14 +281,14 @@ set pcmp_centre {
     {MI2P pmos 0.6 0.4 1 N2 N1 VDDA VDDA}
     {MI3P pmos 1 0.4 1 WR N2 VDDA VDDA}
     {gap 3.5}
-    {MF pmos 8 1 4 VSS RAMP CG CG}
+    {MF pmos 8 1 2 VSS RAMP CG CG}
     {gap 3.5}
     {MP3 pmos 4 0.5 1 OUT NA NB NB}
     {gap 3.5}
-    {MP1A pmos 8 1 4 NB NB VDDA VDDA}
-    {MP2A pmos 8 1 4 NA NB VDDA VDDA}
-    {MP2B pmos 8 1 4 NA NB VDDA VDDA}
-    {MP1B pmos 8 1 4 NB NB VDDA VDDA}
+    {MP1A pmos 8 1 2 NB NB VDDA VDDA}
+    {MP2A pmos 8 1 2 NA NB VDDA VDDA}
+    {MP2B pmos 8 1 2 NA NB VDDA VDDA}
+    {MP1B pmos 8 1 2 NB NB VDDA VDDA}
     {MFS pmos 0.3 1 1 CG VBC VDDA VDDA}
     {MGNP pmos 0.3 0.4 1 GN AZB VDDA VDDA}
     {MSHP pmos 0.3 4 1 SHG GN VDDA VDDA}
@@ -306,6 +310,47 @@ set pcmp_right {
     {MS3P_PIX pmos 0.3 0.5 1 SN SELB3 PD3 VDDA}
 }
 
+# capacitors over the top gate channel: CSN on the axis, the latch capacitors two a side
+set caps {
+    {CS0 2.6 STORE0} {CS1 2.6 STORE1} {CSN 7.3 SN} {CS2 2.6 STORE2} {CS3 2.6 STORE3}
+}
+
+# Places the capacitors with their landings on the line base; returns their terminals.
+proc place_caps {base} {
+    global caps metal4 cap_top
+    set gap 2.0
+    set width 0.0
+    foreach cap $caps {set width [expr {$width + [lindex $cap 1] + 1.2 + $gap}]}
+    set x [expr {-($width - $gap) / 2.0}]
+    set list {}
+    foreach cap $caps {
+        lassign $cap name size top
+        set h [expr {$size / 2.0 + 0.6}]
+        set cx [snap [expr {$x + $h}]]
+        set x [expr {$x + 2 * $h + $gap}]
+        set cy [snap [expr {$base + 1.3 + $h}]]
+        box values [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]]
+        magic::gencell sg13g2::cap_cmim $name w $size l $size
+        set cap_top [expr {max($cap_top, $cy + $h)}]
+
+        # lower plate to VSS
+        set vx [expr {$cx - $h + 0.5}]
+        set vy [expr {$cy - $h + 0.5}]
+        square via4 $vx $vy 0.2
+        lappend list [list VSS $vx $vy metal4]
+
+        # upper plate through a TopMetal1 strap onto a Metal5 landing below the plate
+        set px $cx
+        set py [expr {$cy - $h - 1.3}]
+        square metal5 $px $py 1.0
+        square via4 $px $py 0.2
+        square via5 $px $py 0.62
+        rect metal6 [expr {$px - 0.82}] [expr {$py - 0.82}] [expr {$px + 0.82}] $cy
+        lappend list [list $top $px $py metal4]
+    }
+    return $list
+}
+
 # rows bottom up, each with its source and drain channel below and its gate channel above
 set rows {
     latch latch_left {} latch_right
@@ -314,10 +359,13 @@ set rows {
 }
 set reach 0.0
 set y 0.0
+set metal4 {}
+set cap_top 0.0
 foreach {row left centre right} $rows {
     set devices [concat [set $left] [expr {$centre eq "" ? {} : [set $centre]}] [set $right]]
+    set extra [expr {$row eq "pcmp" ? [concat VSS [lmap c $caps {lindex $c 2}]] : {}}]
     lassign [row_reach $devices] low high
-    lassign [row_nets $devices] down_count up_count
+    lassign [row_nets $devices $extra] down_count up_count
     set terminals($row,down) {}
     set terminals($row,up) {}
 
@@ -327,59 +375,21 @@ foreach {row left centre right} $rows {
     route_channel $row,down $terminals($row,down) $ds_top down
 
     set gate_bottom [expr {$line + $high + 0.5}]
+    set gate_top [expr {$gate_bottom + ($up_count - 1) * $pitch}]
+    if {[llength $extra]} {
+        set cap_terminals [place_caps [expr {$gate_bottom + 0.5}]]
+        lappend terminals($row,up) {*}$cap_terminals
+        foreach terminal $cap_terminals {
+            lappend metal4 [list [lindex $terminal 1] [expr {$gate_bottom - 0.5}] [expr {max($gate_top, $cap_top) + 0.5}]]
+        }
+    }
     route_channel $row,up $terminals($row,up) $gate_bottom up
-    set y [expr {$gate_bottom + ($up_count - 1) * $pitch + 1.5}]
+    set y [expr {$gate_top + 1.5}]
 }
-
-# capacitors above the rows: CSN on the axis, the latch capacitors two a side
-set caps {
-    {CS0 2.6 STORE0} {CS1 2.6 STORE1} {CSN 7.3 SN} {CS2 2.6 STORE2} {CS3 2.6 STORE3}
-}
-set cap_gap 2.0
-set cap_row_width 0.0
-foreach cap $caps {
-    set cap_row_width [expr {$cap_row_width + [lindex $cap 1] + 1.2 + $cap_gap}]
-}
-set cap_count [llength [track_order [concat VSS [lmap c $caps {lindex $c 2}]]]]
-set cap_track_top [expr {$y + 0.3 + ($cap_count - 1) * $pitch}]
-set largest [expr {7.3 / 2.0 + 0.6}]
-set cap_line [snap [expr {$cap_track_top + 2.5 + $largest}]]
-set x [expr {-($cap_row_width - $cap_gap) / 2.0}]
-set cap_terminals {}
-foreach cap $caps {
-    lassign $cap name size top
-    set h [expr {$size / 2.0 + 0.6}]
-    set cx [snap [expr {$x + $h}]]
-    set x [expr {$x + 2 * $h + $cap_gap}]
-    set cy [snap [expr {$cap_line - $largest + $h}]]
-    box values [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]]
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
-
-    # bottom plate straight down to VSS
-    set vx [expr {$cx - $h + 0.5}]
-    set vy [expr {$cy - $h + 0.5}]
-    square via4 $vx $vy 0.2
-    lappend cap_terminals [list VSS $vx [expr {$vy + 0.15}] metal4]
-
-    # top plate through a TopMetal1 strap onto a Metal5 landing below the plate
-    set px $cx
-    set py [expr {$cy - $h - 1.3}]
-    square metal5 $px $py 1.0
-    square via4 $px $py 0.2
-    square via5 $px $py 0.62
-    rect metal6 [expr {$px - 0.82}] [expr {$py - 0.82}] [expr {$px + 0.82}] $cy
-    lappend cap_terminals [list $top $px [expr {$py + 0.15}] metal4]
-}
-route_channel caps $cap_terminals $cap_track_top down
 
 # Spines on Metal4 join a net's tracks across channels. Each sits near the middle of its
 # net's terminals, on the first free column, so that the starved gate lines (GN, GP) stay
 # short. A guarded net's spine has a VSS spine on either side.
-set metal4 {}
-foreach terminal $cap_terminals {
-    lassign $terminal net x top
-    lappend metal4 [list $x [expr {$cap_track_top - $cap_count * $pitch}] $top]
-}
 
 proc column_free {x low high} {
     global metal4
