@@ -1,6 +1,6 @@
 # KHABIT shared-comparator block, drawn from the kit's device generators
 
-set out [expr {[info exists env(BLOCK_GDS)] ? $env(BLOCK_GDS) : "build/layout/block.gds"}]
+set out build/layout/block.gds
 
 set pitch 0.48
 set guarded {SN PD0 PD1 PD2 PD3 STORE0 STORE1 STORE2 STORE3}
@@ -175,20 +175,37 @@ proc place_group {row devices x0 y} {
     }
 }
 
-# A centre group about x = 0, and side groups mirrored at equal distance from it.
-proc place_row {row y left centre right} {
+# The centre halves meet at x = 0, and the side groups sit mirrored at equal distance.
+proc place_row {row y left centre_left centre_right right} {
     global reach
-    set width [group_width $centre]
-    set half_width [expr {$width / 2.0}]
-    if {[llength $centre]} {place_group $row $centre [expr {-$half_width}] $y}
-    set edge [expr {[llength $centre] ? $half_width + 1.5 : 0.75}]
+    set half_gap 0.75
+    set west [expr {[group_width $centre_left] + $half_gap}]
+    set east [expr {[group_width $centre_right] + $half_gap}]
+    if {[llength $centre_left]} {place_group $row $centre_left [expr {-$west}] $y}
+    if {[llength $centre_right]} {place_group $row $centre_right $half_gap $y}
+    set edge [expr {[llength $centre_left] ? max($west, $east) + 1.5 : $half_gap}]
     set side [group_width $right]
     place_group $row $left [expr {-$edge - $side}] $y
     place_group $row $right $edge $y
     set reach [expr {max($reach, $edge + $side)}]
+
+    # Two wells of VDDA closer than the NWell space must merge, so the wider gap beside the
+    # shorter centre half gets a strip of NWell as high as the taller well.
+    if {[lindex $right 0 1] eq "pmos"} {
+        foreach inner [list $west $east] sign {-1 1} pair [list \
+            [list [lindex $centre_left 0] [lindex $left end]] [list [lindex $centre_right end] [lindex $right 0]]] {
+            if {$edge - $inner < 1.6} continue
+            set high 0.0
+            foreach device $pair {
+                lassign $device name kind w l nf
+                set high [expr {max($high, [lindex [outline $kind $w $l $nf] 3] + 0.77)}]
+            }
+            rect nwell [expr {$sign * ($inner - 0.1)}] [expr {$y - $high}] [expr {$sign * ($edge + 0.1)}] [expr {$y + $high}]
+        }
+    }
 }
 
-# One metal3 track a net; each terminal drops onto its own track through a via.
+# One Metal3 track a net; each terminal drops onto its own track through a via.
 proc route_channel {channel list start direction} {
     global pitch tracks
     set order [track_order [lmap t $list {lindex $t 0}]]
@@ -227,6 +244,7 @@ proc route_channel {channel list start direction} {
         lappend tracks($net) [list $channel $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
 }
+
 cellname create block
 load block
 select top cell
@@ -241,23 +259,26 @@ proc latch {k} {
         [list MS_$k nmos 0.5 0.45 1 COL RSEL$k NR$k VSS]
 }
 set latch_left [concat [latch 0] [latch 1]]
+set latch_centre {}
 set latch_right [concat [lreverse [latch 2]] [lreverse [latch 3]]]
 
-# comparator NMOS: the input pair as ABBA between dummies, then the pixel selects outside
-set ncmp_centre {
+# comparator NMOS: the input pair as ABBA between dummies about the axis
+set ncmp_centre_left {
     {MI1S nmos 0.2 4 1 NS1 VBN VSS VSS}
     {MI1N nmos 0.3 0.45 1 N1 OUT NS1 VSS}
     {MI2N nmos 0.3 0.45 1 N2 N1 VSS VSS}
     {MI3N nmos 0.5 0.45 1 WR N2 VSS VSS}
+    {MGNS nmos 0.2 4 1 NGS VBN VSS VSS}
     {MT nmos 2 4 1 TAIL VBN VSS VSS}
     {MDUM0 nmos 2 1 1 VSS VSS VSS VSS}
     {M1A nmos 2 1 1 NA RAMP TAIL VSS}
     {M2A nmos 2 1 1 NX SN TAIL VSS}
+}
+set ncmp_centre_right {
     {M2B nmos 2 1 1 TAIL SN NX VSS}
     {M1B nmos 2 1 1 TAIL RAMP NA VSS}
     {MDUM1 nmos 2 1 1 VSS VSS VSS VSS}
     {MC nmos 2 0.5 1 OUT CG NX VSS}
-    {MGNS nmos 0.2 4 1 NGS VBN VSS VSS}
     {MGNN nmos 0.3 0.45 1 GN AZB NGS VSS}
     {MGPN nmos 0.3 0.45 1 GP AZ VSS VSS}
     {MSHN nmos 0.6 0.45 1 SHG GN VSS VSS}
@@ -266,6 +287,8 @@ set ncmp_centre {
     {MSH nmos 0.3 0.45 1 NM SHG VREFL VSS}
     {MD2N nmos 0.3 0.45 1 SN GP SN VSS}
 }
+
+# pixel selects outside, mirrored
 set ncmp_left {
     {MS0N nmos 0.3 0.5 1 PD0 SEL0 SN VSS}
     {MS1N_PIX nmos 0.3 0.5 1 PD1 SEL1 SN VSS}
@@ -275,8 +298,9 @@ set ncmp_right {
     {MS3N_PIX nmos 0.3 0.5 1 SN SEL3 PD3 VSS}
 }
 
-# comparator PMOS: the Wilson pair as ABBA, the follower and the cascode device in their own wells
-set pcmp_centre {
+# comparator PMOS: the Wilson pair as ABBA about the axis, the follower and the Wilson output
+# device in their own wells
+set pcmp_centre_left {
     {MI1P pmos 0.3 4 1 N1 OUT VDDA VDDA}
     {MI2P pmos 0.6 0.4 1 N2 N1 VDDA VDDA}
     {MI3P pmos 1 0.4 1 WR N2 VDDA VDDA}
@@ -287,6 +311,8 @@ set pcmp_centre {
     {gap 3.5}
     {MP1A pmos 8 1 2 NB NB VDDA VDDA}
     {MP2A pmos 8 1 2 NA NB VDDA VDDA}
+}
+set pcmp_centre_right {
     {MP2B pmos 8 1 2 NA NB VDDA VDDA}
     {MP1B pmos 8 1 2 NB NB VDDA VDDA}
     {MFS pmos 0.3 1 1 CG VBC VDDA VDDA}
@@ -297,6 +323,8 @@ set pcmp_centre {
     {MS1P pmos 0.3 0.4 1 OUT GP NM VDDA}
     {MS2P pmos 0.3 0.4 1 NM GP SN VDDA}
 }
+
+# pixel selects and resets outside, mirrored
 set pcmp_left {
     {MS0P pmos 0.3 0.5 1 PD0 SELB0 SN VDDA}
     {MR0 pmos 0.5 0.5 1 PD0 RSTB0 VRST VDDA}
@@ -353,16 +381,16 @@ proc place_caps {base} {
 
 # rows bottom up, each with its source and drain channel below and its gate channel above
 set rows {
-    latch latch_left {} latch_right
-    ncmp ncmp_left ncmp_centre ncmp_right
-    pcmp pcmp_left pcmp_centre pcmp_right
+    latch latch_left latch_centre latch_centre latch_right
+    ncmp ncmp_left ncmp_centre_left ncmp_centre_right ncmp_right
+    pcmp pcmp_left pcmp_centre_left pcmp_centre_right pcmp_right
 }
 set reach 0.0
 set y 0.0
 set metal4 {}
 set cap_top 0.0
-foreach {row left centre right} $rows {
-    set devices [concat [set $left] [expr {$centre eq "" ? {} : [set $centre]}] [set $right]]
+foreach {row left centre_left centre_right right} $rows {
+    set devices [concat [set $left] [set $centre_left] [set $centre_right] [set $right]]
     set extra [expr {$row eq "pcmp" ? [concat VSS [lmap c $caps {lindex $c 2}]] : {}}]
     lassign [row_reach $devices] low high
     lassign [row_nets $devices $extra] down_count up_count
@@ -371,7 +399,7 @@ foreach {row left centre right} $rows {
 
     set ds_top [expr {$y + 0.3 + ($down_count - 1) * $pitch}]
     set line [snap [expr {$ds_top + 0.5 - $low}]]
-    place_row $row $line [set $left] [expr {$centre eq "" ? {} : [set $centre]}] [set $right]
+    place_row $row $line [set $left] [set $centre_left] [set $centre_right] [set $right]
     route_channel $row,down $terminals($row,down) $ds_top down
 
     set gate_bottom [expr {$line + $high + 0.5}]
