@@ -49,11 +49,25 @@ XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
 + HI HI HI HI HI HI HI HI HI HI HI HI HI COL RAMP LO VBN VBC VREFL VDDB VSS block
 
 .control
-save vam#branch v(vdda) v(xblk.wr)
+save vam#branch v(vdda) v(xblk.wr) v(xblk.sn) v(xblk.xcmp.gp) v(xblk.xcmp.shg)
 tran 10n 30u
 meas tran iblock avg vam#branch from=20u to=30u
 meas tran wr_end find v(xblk.wr) at=30u
 let p_block_uw = 1e6 * v(vdda)[0] * iblock
+
+* The autozero opening, as project figures: the PMOS switch gates pass 2.5 V, the shunt
+* closes, and SN moves before RAMP leaves. The shunt must close after the gates are up.
+let half = v(vdda)[0]/2
+meas tran gp_up when v(xblk.xcmp.gp)=2.5 rise=1 from=10u
+meas tran shunt_on when v(xblk.xcmp.shg)=$&half rise=1 from=10u
+meas tran sn_before find v(xblk.sn) at=9.9u
+meas tran sn_after find v(xblk.sn) at=11.9u
+let gp_up_ns = (gp_up - 10u)*1e9
+let shunt_ns = (shunt_on - 10u)*1e9
+let sn_open_mv = (sn_after - sn_before)*1000
+echo "gp_up_ns = $&gp_up_ns"
+echo "shunt_ns = $&shunt_ns"
+echo "sn_open_mv = $&sn_open_mv"
 
 * a comparator that has not decided is no rest state
 if wr_end < v(vdda)[0]/2
