@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/khabit_sequencer.sv
 
-.PHONY: all rtl typ corners mismatch flow model-sweep tester pytest layout core signoff test clean
+.PHONY: all rtl typ corners mismatch flow model-sweep tester pytest layout core layout-png signoff test clean
 
 all: rtl
 
@@ -80,6 +80,12 @@ build/layout/block.spice: spice/block.spice
 core: layout
 	$(SIGNOFF) run signoff/core.toml
 	@echo "results: build/signoff/core/report.json (layout build/layout/block.gds)"
+
+# the datasheet's picture of the block; KLayout's Python module lives in PYTHON_EXE
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: build/layout/block.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< doc/block_layout.png
 
 # every configuration, whole; signoff's last line is the verdict
 signoff: rtl layout

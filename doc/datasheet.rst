@@ -10,9 +10,10 @@ the node. Between planes the latches are read onto the column, cleared, and reop
 pin forces each block's input node from RAMP through the autozero path, so a tester converts
 known codes without light.
 
-Every figure below is from the schematic (no layout is drawn yet) and names the run that made
-it. "CI run" is `.ci/run` in a fresh clone at commit 039ae78 (`signoff run
-signoff/khabit.toml`, verdict OPEN), whose block figures equal those of the run at 8a08052.
+Every figure below is from the schematic, except in the Layout section, and names the run that
+made it. The channel's benches do not use the drawn block yet. "CI run" is `.ci/run` in a fresh
+clone at commit 039ae78 (`signoff run signoff/khabit.toml`, verdict OPEN), whose block figures
+equal those of the run at 8a08052.
 
 Operating conditions
 --------------------
@@ -162,3 +163,71 @@ plane's first boundary. The sequencer's gates alone in ngspice take 571 us from 
 last read, 510 us of them in RAMP steps.
 
 No curves are plotted yet. They follow the whole conversion run.
+
+Layout
+------
+
+.. image:: block_layout.png
+   :width: 100%
+
+The shared-comparator block is drawn by a Magic script (layout/block.tcl). Every transistor and
+MIM capacitor comes from the kit's generators, and the script places them and draws each wire
+itself. ``make core`` writes the GDS to build/layout/ and judges it with signoff/core.toml.
+
+The block has three device rows, each with a routing channel below it for drains, sources and
+bulks and one above it for gates. From the bottom they hold the four latches, the comparator's
+NMOS with the NMOS select switches, and the comparator's PMOS with the PMOS select and reset
+switches. The MIM capacitors lie over the top gate channel, with CSN on the block axis and two
+latch capacitors on either side. A net has one Metal3 track in each channel that it uses, and a
+Metal4 spine near the middle of its devices joins its tracks across channels. The block measures
+105.6 x 83.8 um (8,846 um2).
+
+Matching and symmetry
+~~~~~~~~~~~~~~~~~~~~~
+
+The input pair is split into four devices of 2 um in ABBA order (M1 M2 M2 M1), centred on the
+block axis, so the two halves share one centroid. A dummy of the same size, with every terminal
+on VSS, closes the pair at each end. The Wilson pair MP1 and MP2 is split the same way into four
+devices of 8 um about the same axis. The four pixel inputs are mirrored about the axis. Pixels 0
+and 1 sit on the left and pixels 2 and 3 on the right, and each select and reset device sits at
+the same distance from the axis as its mirror. Every device has its own guard ring. The source
+follower MF and the Wilson output device MP3 have wells of their own, 3.5 um from the rest.
+
+SN, the four photodiode nodes and the four storage nodes have a VSS track on either side in
+every channel, and a VSS spine on either side. Without these guards the first placement coupled
+30 fF from the shunt gate SHG and 20 fF from a storage node onto SN.
+
+Verification
+~~~~~~~~~~~~
+
+signoff/core.toml carries its own corners and one row, because the channel's locked limits are
+of kind models, which has no layout checks. The figures below are from ``make core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - CPU time
+   * - DRC, the kit's KLayout decks
+     - 0 errors (antenna and density rules not run)
+     - 11 to 18 s
+   * - LVS, Magic extraction and netgen against the block's schematic without its wire estimate
+     - match
+     - 2 s
+   * - Extraction, capacitance only
+     - 616 fF of wiring, 466 fF of it to VSS (mostly the guards)
+     - 2 s
+   * - Block power at rest in a conversion, extracted, tt
+     - 3.88 uW (at most 7 uW; schematic 3.88 uW)
+     - 8 to 12 s
+   * - CSN's TopMetal1 strap left out (planted fault)
+     - caught by LVS
+     - 7 s
+
+The extracted block opens its autozero switch in the wrong order. GP carries about 12 fF of
+wiring, where the schematic has about 1 fF of gates, so its 25 nA pull-up lifts it past 2.5 V
+663 ns after AZ falls. The shunt closes at 412 ns, while the PMOS half of the switch still
+conducts, and SN moves by -12.0 mV before RAMP leaves (schematic: 98 ns, 148 ns and -0.37 mV;
+idle bench at tt). This stands in signoff/pending, and the channel's benches still simulate the
+block's schematic.

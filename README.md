@@ -78,14 +78,17 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | `make flow` | The sequencer through the kit's stock OpenROAD flow, in build/flow/ |
 | `make model-sweep` | The real-number model's 256-level transfer curve at tt, in build/model/ |
 | `make tester SWEEP=64` | Codes, INL, DNL and the gain and offset spread of 64 model blocks, then PASS or FAIL |
+| `make core` | Draws the shared-comparator block in Magic, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the extracted block at rest and the planted CSN fault |
+| `make layout-png` | The datasheet's picture of the drawn block, doc/block_layout.png |
 
-`make core` is not built yet; signoff/pending lists it.
+The channel's benches still simulate the block's schematic; signoff/pending says what remains.
 
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which runs the
 benches at every corner and judges each figure against the specification), ngspice 45 with
-XSPICE, Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout, Icarus Verilog, Python 3.11 with pytest, and the IHP SG13G2 kit
+XSPICE, Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout, Magic and
+netgen, Icarus Verilog, Python 3.11 with pytest, and the IHP SG13G2 kit
 under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
@@ -97,7 +100,8 @@ under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last l
 | benches/ | ngspice benches, the photodiode bench model, the conv bench's sequencer wrapper and the sequencer's reset test |
 | rtl/ | The sequencer in SystemVerilog |
 | khabit/ | Python measurements: Gray decoding and the conv bench's decode |
-| tools/ | Generators: the ramp DAC netlist, the sequencer's XSPICE netlist, this README's table |
-| signoff/ | The signoff configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| layout/ | The Magic script that draws the shared-comparator block |
+| tools/ | Generators: the ramp DAC netlist, the sequencer's XSPICE netlist, this README's table, the layout picture |
+| signoff/ | The signoff configurations (the channel, and the drawn block), the locked limits and the pending list |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Datasheet, design review, design notes |
