@@ -345,7 +345,7 @@ set caps {
 
 # Places the capacitors with their landings on the line base; returns their terminals.
 proc place_caps {base} {
-    global caps metal4 cap_top
+    global caps cap_top
     set gap 2.0
     set width 0.0
     foreach cap $caps {set width [expr {$width + [lindex $cap 1] + 1.2 + $gap}]}
