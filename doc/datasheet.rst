@@ -180,7 +180,7 @@ NMOS with the NMOS select switches, and the comparator's PMOS with the PMOS sele
 switches. The MIM capacitors lie over the top gate channel, with CSN on the block axis and two
 latch capacitors on either side. A net has one Metal3 track in each channel that it uses, and a
 Metal4 spine near the middle of its devices joins its tracks across channels. The block measures
-105.6 x 83.8 um (8,846 um2).
+103.3 x 82.0 um (8,472 um2).
 
 Matching and symmetry
 ~~~~~~~~~~~~~~~~~~~~~
@@ -211,12 +211,12 @@ of kind models, which has no layout checks. The figures below are from ``make co
      - CPU time
    * - DRC, the kit's KLayout decks
      - 0 errors (antenna and density rules not run)
-     - 11 to 18 s
+     - 10 to 18 s
    * - LVS, Magic extraction and netgen against the block's schematic without its wire estimate
      - match
      - 2 s
    * - Extraction, capacitance only
-     - 616 fF of wiring, 466 fF of it to VSS (mostly the guards)
+     - 626 fF of wiring, 457 fF of it to VSS (mostly the guards)
      - 2 s
    * - Block power at rest in a conversion, extracted, tt
      - 3.88 uW (at most 7 uW; schematic 3.88 uW)
@@ -225,9 +225,9 @@ of kind models, which has no layout checks. The figures below are from ``make co
      - caught by LVS
      - 7 s
 
-The extracted block opens its autozero switch in the wrong order. GP carries about 12 fF of
+The extracted block opens its autozero switch in the wrong order. GP carries about 14 fF of
 wiring, where the schematic has about 1 fF of gates, so its 25 nA pull-up lifts it past 2.5 V
-663 ns after AZ falls. The shunt closes at 412 ns, while the PMOS half of the switch still
-conducts, and SN moves by -12.0 mV before RAMP leaves (schematic: 98 ns, 148 ns and -0.37 mV;
+717 ns after AZ falls. The shunt closes at 440 ns, while the PMOS half of the switch still
+conducts, and SN moves by -8.5 mV before RAMP leaves (schematic: 98 ns, 148 ns and -0.37 mV;
 idle bench at tt). This stands in signoff/pending, and the channel's benches still simulate the
 block's schematic.

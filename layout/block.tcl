@@ -3,6 +3,7 @@
 set out build/layout/block.gds
 
 set pitch 0.48
+set spacing 1.35
 set guarded {SN PD0 PD1 PD2 PD3 STORE0 STORE1 STORE2 STORE3}
 set ports {PD0 PD1 PD2 PD3 VRST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
     RSTB0 RSTB1 RSTB2 RSTB3 AZ AZB WEN0 WEN1 WEN2 WEN3 CLR0 CLR1 CLR2 CLR3
@@ -44,8 +45,9 @@ proc outline {kind w l nf} {
 
 # A device is {name kind w l nf drain gate source bulk}, and {gap G} widens the next space.
 proc group_width {devices} {
+    global spacing
     set total 0.0
-    set gap 1.5
+    set gap $spacing
     set first 1
     foreach entry $devices {
         if {[lindex $entry 0] eq "gap"} {set gap [lindex $entry 1]; continue}
@@ -53,7 +55,7 @@ proc group_width {devices} {
         set bbox [outline $kind $w $l $nf]
         if {!$first} {set total [expr {$total + $gap}]}
         set total [expr {$total + [lindex $bbox 2] - [lindex $bbox 0]}]
-        set gap 1.5
+        set gap $spacing
         set first 0
     }
     return $total
@@ -113,15 +115,15 @@ proc via1_at {x y} {
 # single finger's drain and source leave sideways on Metal1. The vias of the generator sit
 # too close to the gate contacts of the small thick-oxide devices, so the script places its own.
 proc place_group {row devices x0 y} {
-    global terminals
+    global terminals spacing
     set x $x0
-    set gap 1.5
+    set gap $spacing
     set first 1
     foreach entry $devices {
         if {[lindex $entry 0] eq "gap"} {set gap [lindex $entry 1]; continue}
         lassign $entry name kind w l nf drain gate source bulk
         if {!$first} {set x [expr {$x + $gap}]}
-        set gap 1.5
+        set gap $spacing
         set first 0
 
         set bbox [outline $kind $w $l $nf]
@@ -177,13 +179,13 @@ proc place_group {row devices x0 y} {
 
 # The centre halves meet at x = 0, and the side groups sit mirrored at equal distance.
 proc place_row {row y left centre_left centre_right right} {
-    global reach
-    set half_gap 0.75
+    global reach spacing
+    set half_gap [expr {$spacing / 2.0}]
     set west [expr {[group_width $centre_left] + $half_gap}]
     set east [expr {[group_width $centre_right] + $half_gap}]
     if {[llength $centre_left]} {place_group $row $centre_left [expr {-$west}] $y}
     if {[llength $centre_right]} {place_group $row $centre_right $half_gap $y}
-    set edge [expr {[llength $centre_left] ? max($west, $east) + 1.5 : $half_gap}]
+    set edge [expr {[llength $centre_left] ? max($west, $east) + $spacing : $half_gap}]
     set side [group_width $right]
     place_group $row $left [expr {-$edge - $side}] $y
     place_group $row $right $edge $y
@@ -194,7 +196,7 @@ proc place_row {row y left centre_left centre_right right} {
     if {[lindex $right 0 1] eq "pmos"} {
         foreach inner [list $west $east] sign {-1 1} pair [list \
             [list [lindex $centre_left 0] [lindex $left end]] [list [lindex $centre_right end] [lindex $right 0]]] {
-            if {$edge - $inner < 1.6} continue
+            if {$edge - $inner < $spacing + 0.1} continue
             set high 0.0
             foreach device $pair {
                 lassign $device name kind w l nf
@@ -412,7 +414,7 @@ foreach {row left centre_left centre_right right} $rows {
         }
     }
     route_channel $row,up $terminals($row,up) $gate_bottom up
-    set y [expr {$gate_top + 1.5}]
+    set y [expr {$gate_top + 0.6}]
 }
 
 # Spines on Metal4 join a net's tracks across channels. Each sits near the middle of its
