@@ -201,14 +201,15 @@ Verification
 ~~~~~~~~~~~~
 
 signoff/core.toml carries its own corners and one row, because the channel's locked limits are
-of kind models, which has no layout checks. The figures below are from ``make core``.
+of kind models, which has no layout checks. The figures below are from ``make core``, and the
+schematic's from ``signoff sim signoff/core.toml idle --corner tt --schematic``.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-     - CPU time
+     - Run time
    * - DRC, the kit's KLayout decks
      - 0 errors (antenna and density rules not run)
      - 10 to 18 s
