@@ -234,3 +234,72 @@ Unselected photodiodes floated in normal mode
    logic bench counts a pixel that
    is neither converted nor in reset while BUSY is high. The old sequencer broke that rule 18
    times there, and the repaired one does not.
+
+Range crossings
+---------------
+
+The five signed-off corners pair slow with cold and the low supply, and fast with hot and the
+high supply. ``make crossings`` runs the block benches at the four pairings they leave out:
+ss at 0 C and 3.6 V with wcs passives (ss_cold_3v6), ff at 70 C and 3.0 V with bcs passives
+(ff_hot_3v0), and each process against the opposite passives (ss_cold_bcs at 3.0 V, ff_hot_wcs
+at 3.6 V). The run at commit 36727f7 (no mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - comparator delay at 2 mV (us)
+     - 0.825
+     - 0.761
+     - 0.580
+     - 1.070
+   * - V_late (mV)
+     - 0.9
+     - 0.9
+     - 0.7
+     - 1.3
+   * - autozero headroom vds_margin_az_v (V)
+     - 0.292
+     - 0.259
+     - 0.089
+     - 0.291
+   * - noise (mV)
+     - 0.515
+     - 0.690
+     - 0.648
+     - 0.556
+   * - autozero loop phase margin (deg)
+     - 95.4
+     - 92.9
+     - 90.1
+     - 96.4
+   * - ramp buffer error after 1 us (LSB)
+     - 0.012
+     - 0.014
+     - 0.012
+     - 0.015
+   * - pedestal at taps 0, 128, 255 (mV)
+     - +0.84, -0.48, +2.45
+     - +0.34, +2.25, +1.10
+     - -0.95, +1.03, +1.68
+     - -0.63, +0.59, +3.36
+   * - latch pattern errors
+     - run ends at 319.5 us
+     - 0
+     - 0
+     - 0
+
+Two cases miss. The comparator is slowest at ff_hot_wcs, as at ff_hot (design review, case 19),
+and the pedestal at tap 255 leaves its window there as at ff_hot. At ss_cold_bcs the autozero
+headroom is 0.089 V, as case 17 found at ss_cold. All three stand in signoff/pending.
+
+Latch bench stalled at the bias node
+   The latch bench ended in "timestep too small" at node ibias at 320 us, during the reads, at
+   ss_cold_3v6 and ss_cold_bcs. Its bias input had no capacitance, the same fault that stopped
+   an offset sample earlier, and it now has the 1 pF of the bias line to its pad like the other
+   benches. ss_cold_bcs then reads 0 errors, and tt and sf_cold still do, but ss_cold_3v6 ends
+   at 319.5 us at node vbn (run at commit d8d3c6e), which stays in signoff/pending.
