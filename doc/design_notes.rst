@@ -242,7 +242,7 @@ The five signed-off corners pair slow with cold and the low supply, and fast wit
 high supply. ``make crossings`` runs the block benches at the four pairings they leave out:
 ss at 0 C and 3.6 V with wcs passives (ss_cold_3v6), ff at 70 C and 3.0 V with bcs passives
 (ff_hot_3v0), and each process against the opposite passives (ss_cold_bcs at 3.0 V, ff_hot_wcs
-at 3.6 V). The run at commit 36727f7 (no mismatch) gave:
+at 3.6 V). The run on the circuits and benches of commit b650e2c (no mismatch) gave:
 
 .. list-table::
    :header-rows: 1
