@@ -66,8 +66,11 @@ Runs
      - 21,472 to 225.2 us
    * - the 50 ps guard mark alone
      - tt runs to its end and decodes 20, 85, 170, 235 with SN within 0.3 mV of the
-       reference (2,743 s of analysis, 23 % less); sf_cold 193.2 us; RESULTS_REST
-     - 37,895 at tt
+       reference (2,743 s of analysis, 23 % less). ss_cold, ff_hot and fs_hot also run to their
+       ends and decode 19, 85, 170, 235, then 21, 86, 170, 236, then 19, 85, 170, 235
+       (3,476 to 3,612 s of analysis with up to twenty jobs on eight cores). sf_cold ends at
+       193.2 us.
+     - 37,895 at tt, 44,476 at ss_cold, 38,877 at ff_hot, 37,731 at fs_hot
 
 Lighter drivers
 ---------------
@@ -84,5 +87,7 @@ Result
 ------
 
 No change tried is both robust at every corner and accurate to 0.3 mV on SN. The one guard mark
-that runs tt to its end at 46 minutes of analysis ends sf_cold at 193 us, and with the lighter
-drivers tt would still need about 41 CPU minutes. The conv rows stay in signoff/pending.
+runs four corners to their end within 1 LSB, ff_hot among them, which the committed deck has not
+done, but it ends sf_cold at 193 us and still needs 46 minutes of analysis at tt. With the
+lighter drivers tt would need about 41 CPU minutes. Neither change was landed, and the conv rows
+stay in signoff/pending.
