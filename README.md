@@ -101,7 +101,7 @@ under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last l
 | spice/ | One SPICE subcircuit a block, and the block and slice levels above |
 | benches/ | ngspice benches, the photodiode bench model, the conv bench's sequencer wrapper, and the sequencer's logic bench and reset test |
 | rtl/ | The sequencer in SystemVerilog, and in rtl/model the real-number model and the behavioural slice of the logic bench |
-| khabit/ | Python measurements: Gray decoding and the conv bench's decode |
+| khabit/ | Python measurements: Gray decoding, the conv bench's decode, the model bench, INL and DNL, and the tester's rule |
 | layout/ | The Magic script that draws the shared-comparator block |
 | tools/ | Generators: the ramp DAC netlist, the sequencer's XSPICE netlist, this README's table, the plots and the layout picture |
 | signoff/ | The signoff configurations (the channel, and the drawn block), the locked limits, the range crossings and the pending list |
