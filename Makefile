@@ -76,9 +76,9 @@ $(PLANE):
 
 plots: $(PLANE)
 	mkdir -p doc/plots
-	PYTHONPATH=. $(PYTHON) tools/plot_transfer.py $(RUN)/spec/model/tt/transfer.csv doc/plots/model_transfer.png --run "$(RUN_NAME)"
-	PYTHONPATH=. $(PYTHON) tools/plot_offset.py $(RUN)/spec/offset doc/plots/offset.png --run "$(RUN_NAME)"
-	PYTHONPATH=. $(PYTHON) tools/plot_plane.py $(PLANE) doc/plots/conv_plane.png --start-us 47.5 --stop-us 61 --run "$(PLANE_NAME)"
+	PYTHONPATH=. $(PYTHON) tools/plot_transfer.py $(RUN)/spec/model/tt/transfer.csv doc/model_transfer.png --run "$(RUN_NAME)"
+	PYTHONPATH=. $(PYTHON) tools/plot_offset.py $(RUN)/spec/offset doc/offset.png --run "$(RUN_NAME)"
+	PYTHONPATH=. $(PYTHON) tools/plot_plane.py $(PLANE) doc/conv_plane.png --start-us 47.5 --stop-us 61 --run "$(PLANE_NAME)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -79,7 +79,7 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | `make flow` | The sequencer through the kit's stock OpenROAD flow, in build/flow/ |
 | `make model-sweep` | The real-number model's 256-level transfer curve at tt, in build/model/ |
 | `make tester SWEEP=64` | Codes, INL, DNL and the gain and offset spread of 64 model blocks, then PASS or FAIL |
-| `make plots RUN=...` | The datasheet's plots in doc/plots/ from the folder of a whole signoff run, rerunning its conv deck at tt to 80 us for the plane plot (needs matplotlib) |
+| `make plots RUN=...` | The datasheet's plots in doc/ from the folder of a whole signoff run, rerunning its conv deck at tt to 80 us for the plane plot (needs matplotlib) |
 | `make core` | Draws the shared-comparator block in Magic, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the extracted block at rest and the planted CSN fault |
 | `make layout-png` | The datasheet's picture of the drawn block, doc/block_layout.png |
 
