@@ -75,7 +75,6 @@ $(PLANE):
 	$(PYTHON) tools/conv_plane.py $(RUN)/spec/conv/tt $(dir $(PLANE))
 
 plots: $(PLANE)
-	mkdir -p doc/plots
 	PYTHONPATH=. $(PYTHON) tools/plot_transfer.py $(RUN)/spec/model/tt/transfer.csv doc/model_transfer.png --run "$(RUN_NAME)"
 	PYTHONPATH=. $(PYTHON) tools/plot_offset.py $(RUN)/spec/offset doc/offset.png --run "$(RUN_NAME)"
 	PYTHONPATH=. $(PYTHON) tools/plot_plane.py $(PLANE) doc/conv_plane.png --start-us 47.5 --stop-us 61 --run "$(PLANE_NAME)"
