@@ -125,7 +125,7 @@ they name a figure.
        starts from a solved operating point and marks small steps after those events and ahead
        of each comparator's flip. Outside CI it now finishes at tt in 58 CPU minutes and decodes
        the four codes exactly; without the finest train it finished at ss_cold, sf_cold and
-       fs_hot within 1 LSB. CI stops it after 22 minutes. Fewer guard marks, a looser charge
+       fs_hot within 1 LSB. CI stops it after 15 minutes. Fewer guard marks, a looser charge
        tolerance, trapezoidal integration and lighter level shifters were measured as well
        (fifth recorded attempt); none is both robust at every corner and accurate on SN.
      - conv at every corner in CI (the code rows stay in signoff/pending); Design notes,
