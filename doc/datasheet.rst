@@ -177,7 +177,31 @@ rules, for example an unselected pixel out of reset while BUSY is high. It repor
 over 296 codes in 4 to 9 CPU s (``signoff sim signoff/khabit.toml logic``), and 268 with the
 planted fault that moves each BITX change to the clock after its RAMP step.
 
-No curves are plotted yet. They follow the whole conversion run.
+Curves
+------
+
+.. image:: conv_plane.png
+   :width: 100%
+
+One bit plane of the conversion (plane 5, four steps of 2 us), from the conv deck at tt run to
+80 us (``make plots``, deck of the CI run). RAMP visits the boundaries 32, 96, 160 and 224.
+Block 1, forced to code 85, holds SN near 1.53 V. When RAMP steps past SN at the second
+boundary, OUT rises and WR falls, so that latch keeps the BITX value set 125 ns before the step
+(1, the Gray bit of the range from 32 to 96). After the last step RAMP falls to the next plane's
+first boundary and the comparator flips back, with WEN low.
+
+.. image:: model_transfer.png
+   :width: 80%
+
+The model's transfer curve for one block at tt, with its INL and DNL, from the model bench of
+the CI run. The model takes its DAC taps, buffer settling, comparator delay, noise, offset and
+pedestal from block simulations at the same corner (Real-number model). MODEL_FIGURES
+
+.. image:: offset.png
+   :width: 90%
+
+The comparator's offset over the 30 seeded samples at tt, before and after autozero, from the
+offset bench of the CI run. OFFSET_FIGURES
 
 Layout
 ------
