@@ -12,8 +12,7 @@ known codes without light.
 
 Every figure below is from the schematic, except in the Layout section, and names the run that
 made it. The channel's benches do not use the drawn block yet. "CI run" is `.ci/run` in a fresh
-clone at commit 039ae78 (`signoff run signoff/khabit.toml`, verdict OPEN), whose block figures
-equal those of the run at 8a08052.
+clone at commit 0d57d2c (`signoff run signoff/khabit.toml`, verdict OPEN).
 
 Operating conditions
 --------------------
@@ -143,14 +142,18 @@ Performance
      - conv does not finish (below)
 
 The forced codes 20, 85, 170 and 235 are not measured in CI yet, because the whole-slice
-conversion bench costs more than its 30 CPU minutes. In runs outside CI it reaches its end at tt
-in 58 CPU minutes and decodes 20, 85, 170 and 235 exactly, and an earlier form of the bench
-(without the finer step train on the comparators' first inverters) reached its end at ss_cold,
-sf_cold and fs_hot in 51 to 55 CPU minutes and decoded every forced code within 1 LSB.
-The design notes give the mechanism. Two figures from runs outside CI miss
-their design budgets. SN droops 3.97 mV over 560 us at tap 0 at ff_hot (budget 0.5 mV), and the
-autozero pedestal leaves its window of -1 to +3 mV at tap 255 at ff_hot (+3.95 mV) and sf_cold
-(+3.19 mV) and at tap 0 at ss_cold (-1.34 mV), in the pedestal bench. Both stand in signoff/pending.
+conversion bench costs more than its 30 CPU minutes, and CI stops it after 15. In runs outside
+CI it reaches its end at tt in 58 CPU minutes and decodes 20, 85, 170 and 235 exactly. An earlier
+form of the bench reached its end at ss_cold, sf_cold and fs_hot in 51 to 55 CPU minutes, and a
+form with a single guard mark after each control edge at ss_cold, ff_hot and fs_hot, each
+decoding every forced code within 1 LSB. The design notes and the recorded attempts give the
+mechanism and the costs.
+
+Some figures from runs outside CI miss their design budgets. SN droops 3.97 mV over 560 us at
+tap 0 at ff_hot (budget 0.5 mV). The autozero pedestal leaves its window of -1 to +3 mV at tap
+255 at ff_hot (+3.95 mV), sf_cold (+3.19 mV) and the range crossing ff_hot_wcs (+3.36 mV), and at
+tap 0 at ss_cold (-1.34 mV). At ff_hot_wcs (ff, 70 C, 3.6 V, passives at wcs) the comparator
+takes 1.07 us at 2 mV. Each stands in signoff/pending.
 
 Conversion timing
 -----------------
@@ -195,13 +198,21 @@ first boundary and the comparator flips back, with WEN low.
 
 The model's transfer curve for one block at tt, with its INL and DNL, from the model bench of
 the CI run. The model takes its DAC taps, buffer settling, comparator delay, noise, offset and
-pedestal from block simulations at the same corner (Real-number model). MODEL_FIGURES
+pedestal from block simulations at the same corner (Real-number model). Over the 64 blocks of
+the sweep at tt, ``make tester SWEEP=64`` reads a worst INL of 0.39 LSB and DNL of 0.25 LSB, a
+gain spread of 0.015 % (sigma) and an offset spread of 0.12 LSB (sigma, about 0.05 % of full
+scale), and passes. The sensor of "A Nyquist-rate pixel-level ADC for CMOS image sensors"
+(section A 320x240 Image Sensor) measured an INL of 2.3 LSB, a DNL of 1.2 LSB and gain and
+offset fixed-pattern noise of 0.24 % and 0.2 %. Its figures include the photodiodes and the
+readout, which the TEST path and the model leave out, and our blocks share one RAMP, so only the
+comparator's residual offset and the DAC's unit spread separate them here.
 
 .. image:: offset.png
    :width: 90%
 
 The comparator's offset over the 30 seeded samples at tt, before and after autozero, from the
-offset bench of the CI run. OFFSET_FIGURES
+offset bench of the CI run. Autozero brings the sigma from 5.6 mV to 0.44 mV, against the
+specification's 4 mV (stretch 2 mV).
 
 Layout
 ------

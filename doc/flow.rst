@@ -58,6 +58,8 @@ Flow settings
 Figures
 -------
 
+From the flow bench of the CI run at commit 0d57d2c.
+
 .. list-table::
    :header-rows: 1
 
@@ -66,12 +68,12 @@ Figures
      - Limit
      - Where the flow reports it
    * - ``flow.setup_slack_ns``
-     - 97.09 ns
+     - 96.96 ns
      - >= 0
      - ``finish__timing__setup__ws`` (``logs/.../6_report.json``) and ``worst slack max`` in
        ``reports/.../6_finish.rpt``; slow corner, path ``start`` to ``dac[5]``
    * - ``flow.hold_slack_ns``
-     - 0.10 ns
+     - 0.098 ns
      - >= 0
      - ``finish__timing__hold__ws`` and the least min-delay slack in ``6_finish.rpt``; fast
        corner, ``dvalid`` register to the ``dvalid`` output
@@ -79,12 +81,12 @@ Figures
      - 0
      - 0
      - ``detailedroute__route__drc_errors`` (``logs/.../5_2_route.json``) and the last
-       ``Number of violations`` line of ``5_2_route.log`` (249, 63, 27, then 0 in the fourth pass)
+       ``Number of violations`` line of ``5_2_route.log`` (168, 38, 44, then 0 in the fourth pass)
 
 The final timing is the flow's own, at its finish step: RCX extraction with the platform's rules,
-both Liberty corners in one session, the SDC with its derates. A separate OpenSTA session on
-``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` gives the same worst slacks corner by corner
-(setup 97.09 ns slow, 98.72 ns fast; hold 0.32 ns slow, 0.10 ns fast); without the derates
+both Liberty corners in one session, the SDC with its derates. For the sequencer before the
+normal-mode reset change (flow slacks 97.09 and 0.10 ns), a separate OpenSTA session on ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` gave
+the same worst slacks corner by corner (setup 97.09 ns slow, 98.72 ns fast; hold 0.32 ns slow, 0.10 ns fast); without the derates
 the worst would be 97.26 ns and 0.11 ns. The setup slack is large because the logic paths are 2 to 3
 ns against a 125 ns period less the 25 ns port budgets. The hold slack is small because the min
 budgets are 0 ns: the worst path is the ``dvalid`` register's own clock-to-output at the fast
