@@ -187,8 +187,10 @@ Curves
    :width: 100%
 
 One bit plane of the conversion (plane 5, four steps of 2 us), from the conv deck at tt run to
-80 us (``make plots``, deck of the CI run). RAMP visits the boundaries 32, 96, 160 and 224.
-Block 1, forced to code 85, holds SN near 1.53 V. When RAMP steps past SN at the second
+80 us (``make plots``, with the deck that the CI run at 1f7f345 wrote, which the final CI run
+at 0d57d2c shares). RAMP visits the boundaries 32, 96, 160 and 224.
+Block 1, forced to code 85, holds SN near 1.54 V, and about 40 mV lower while RAMP sits far
+below it (design review, case 15). When RAMP steps past SN at the second
 boundary, OUT rises and WR falls, so that latch keeps the BITX value set 125 ns before the step
 (1, the Gray bit of the range from 32 to 96). After the last step RAMP falls to the next plane's
 first boundary and the comparator flips back, with WEN low.

@@ -17,8 +17,10 @@ def block(run_dir: Path, command: str) -> str:
     verdict = report.get("verdict")
     if not verdict:
         raise ValueError(f"{run_dir}/report.json has no verdict")
+    # the commit of the checkout that made the run, not of this one
     commit = subprocess.run(
-        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True
+        ["git", "-C", str(run_dir), "rev-parse", "--short", "HEAD"],
+        capture_output=True, text=True, check=True,
     ).stdout.strip()
     return (
         f"{START}\n"

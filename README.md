@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at commit ee296b6, verdict OPEN.
+From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit 0d57d2c, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,12 +60,16 @@ From `.ci/run (make test, signoff run signoff/khabit.toml) in a fresh clone` at 
 | Model's code for forced code 85, typical | at least 83, at most 87 | 84 |  | tt | 84 | 84 | met on the schematic |
 | Model's code for forced code 170, typical | at least 168, at most 172 | 169 |  | tt | 169 | 169 | met on the schematic |
 | Model's code for forced code 235, typical | at least 233, at most 237 | 235 |  | tt | 235 | 235 | met on the schematic |
-| Sequencer bench failures (self-checking, around the model) | at most 0 |  |  |  |  |  | not measured |
+| Sequencer bench failures (self-checking, around the model) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 97.09 | ns | tt | 97.09 | 97.09 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1024 | ns | tt | 0.1024 | 0.1024 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 96.958 | ns | tt | 96.958 | 96.958 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- end of results -->
+
+In the same run the drawn block's own configuration, signoff/core.toml, ends in `SIGNOFF PASS core`
+(DRC, LVS, extraction, the extracted block's power at rest and the planted CSN fault). The
+channel's benches still simulate the block's schematic.
 
 ## Commands
 
