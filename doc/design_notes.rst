@@ -303,3 +303,58 @@ Latch bench stalled at the bias node
    an offset sample earlier, and it now has the 1 pF of the bias line to its pad like the other
    benches. ss_cold_bcs then reads 0 errors, and tt and sf_cold still do, but ss_cold_3v6 ends
    at 319.5 us at node vbn (run at commit d8d3c6e), which stays in signoff/pending.
+
+Faults
+------
+
+Each planted fault is a patch in tests/faults that the faults check of signoff applies to a copy
+of the project. The check then runs the row that must catch it at every corner of that row,
+which is all five for both rows below. The figures come from signoff sim on a copy at 71cee41
+with the patch applied, outside CI.
+
+Half-width DAC unit (dac_unit, caught by model_inl)
+   XR128, the unit between taps 128 and 129, is drawn at w=0.5u, so its drop is 1.97 times the
+   mean at tt. The taps above it move by about one LSB, and the spread of the unit drops in the
+   model bench's mismatch string (unit_sigma) rises from 0.011 to 0.062, which widens every
+   block's DAC draw. The model's INL goes from 0.39 to 1.64 LSB at tt and reads 1.63 to 1.71 LSB
+   at the other corners. A model run with unit_sigma held at 0.011 gives 0.77 LSB on the same
+   taps, so most of the catch comes from the wider draw. We took the smallest one-unit slip that
+   the row caught at every place we tried (units 1, 64, 128, 192 and 254 at tt, 1.59 to
+   2.25 LSB, from the bench's two string decks rerun on the clean run's other parameters). A
+   unit drawn at l=4u is caught at some places and not at others.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slip
+        - Drop at tt (times the mean)
+        - model_inl at tt (LSB)
+      * - none
+        - 1.00
+        - 0.39
+      * - XR128 at l=3u
+        - 1.44
+        - 0.77
+      * - XR128 at l=4u
+        - 1.87
+        - 1.44
+      * - XR192 at l=4u
+        - 1.87
+        - 2.00
+      * - XR128 at w=0.5u
+        - 1.97
+        - 1.64
+
+Precharge drain on SENSE (weak_precharge, caught by latch_pattern)
+   The precharge PMOS of column_sense has its drain on SENSE instead of COL, so COL is never
+   precharged and each of the four 0s in the pattern reads as a 1. At 71cee41 the latch bench
+   reported 4 errors at every corner, against 0 without the fault. In the CI run at 0d57d2c,
+   whose latch bench has the bias line's 1 pF, it reads 4 errors at sf_cold, ff_hot and fs_hot,
+   but at tt and ss_cold the faulty run ends in "timestep too small" at node ibias. signoff counts
+   that as no catch, so the fault stays in as a listed miss in signoff/pending. A precharge PMOS that is merely weak is
+   not caught. At w=0.3u l=40u it passes about 300 times less current (COL at 1 V, operating
+   point at tt), and COL reaches only 2.16 V at tt by the end of the 125 ns gap between reads.
+   The device's channel charge then lifts COL to 3.28 V as PRE_N rises (the bench's deck
+   rerun with COL saved), and the pattern reads back clean at tt, ss_cold and fs_hot. A
+   precharge from VDDL gives 4 errors at four corners, but its run at ss_cold ends in "timestep
+   too small" at 633.9 us, and signoff counts a run that breaks off as no catch.

@@ -68,8 +68,7 @@ From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.to
 <!-- end of results -->
 
 In the same run the drawn block's own configuration, signoff/core.toml, ends in `SIGNOFF PASS core`
-(DRC, LVS, extraction, the extracted block's power at rest and the planted CSN fault). The
-channel's benches still simulate the block's schematic.
+(DRC, LVS, extraction, the extracted block's power at rest and the planted CSN fault).
 
 ## Commands
 
