@@ -345,14 +345,14 @@ Half-width DAC unit (dac_unit, caught by model_inl)
         - 1.97
         - 1.64
 
-Precharge drain on SENSE (weak_precharge, caught by latch_pattern)
+Precharge drain on SENSE (weak_precharge, meant to be caught by latch_pattern)
    The precharge PMOS of column_sense has its drain on SENSE instead of COL, so COL is never
    precharged and each of the four 0s in the pattern reads as a 1. At 71cee41 the latch bench
    reported 4 errors at every corner, against 0 without the fault. In the CI run at 0d57d2c,
    whose latch bench has the bias line's 1 pF, it reads 4 errors at sf_cold, ff_hot and fs_hot,
    but at tt and ss_cold the faulty run ends in "timestep too small" at node ibias. signoff counts
-   that as no catch, so the fault stays in as a listed miss in signoff/pending. A precharge PMOS that is merely weak is
-   not caught. At w=0.3u l=40u it passes about 300 times less current (COL at 1 V, operating
+   that as no catch, so the fault stays in as a listed miss in signoff/pending.
+   A precharge PMOS that is merely weak is not caught. At w=0.3u l=40u it passes about 300 times less current (COL at 1 V, operating
    point at tt), and COL reaches only 2.16 V at tt by the end of the 125 ns gap between reads.
    The device's channel charge then lifts COL to 3.28 V as PRE_N rises (the bench's deck
    rerun with COL saved), and the pattern reads back clean at tt, ss_cold and fs_hot. A
