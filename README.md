@@ -94,7 +94,8 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 benches at every corner and judges each figure against the specification), ngspice 45 with
 XSPICE, Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout, Magic and
 netgen, Icarus Verilog, Python 3.11 with pytest, and the IHP SG13G2 kit
-under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. The last line of
+under `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest. `make plots` also needs matplotlib, which
+CI does not use. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Layout of the repository
