@@ -2,6 +2,7 @@ KHABIT latch: one block writes a pattern and its complement, holds 300 us, reads
 
 .include spice/block.spice
 .include benches/photodiode.spice
+.include benches/edge_guard.spice
 
 .param lsb=3.90625m
 .param vmid={1.2+128*lsb}
@@ -15,6 +16,7 @@ KHABIT latch: one block writes a pattern and its complement, holds 300 us, reads
 VDDA vdda 0 PWL(0 0 0.2u {vdd})
 VDDL vddl 0 PWL(0 0 0.2u {vddl})
 IBIAS vdda ibias 1u
+RIBIAS vdda ibias 1G
 * bias line to the pad, 1 pF
 * Without it IBIAS is a node of a few fF behind 35 kOhm, and the run stalled there at the
 * reads after the hold at 0 C (3.6 V, and 3.0 V with fast passives).
@@ -83,6 +85,30 @@ VRDB rdb_s 0 PWL(0u {vddl} 318.5u {vddl} 318.51u 0 318.875u 0 318.885u {vddl} 31
 + 634.885u {vddl} 635u {vddl} 635.01u 0 635.375u 0 635.385u {vddl})
 VAZ az_s 0 PWL(0u 0 1.5u 0 1.51u {vddl} 5.5u {vddl} 5.51u 0)
 VTEST test_s 0 0
+
+* a step guard on every control line, as in the whole-conversion bench
+aguard_sense [clr0_s clr1_s clr2_s clr3_s bitx_s wen0_s wen1_s wen2_s wen3_s wro_s
++ rsel0_s rsel1_s rsel2_s rsel3_s pre_s rdb_s az_s]
++ [gclr0 gclr1 gclr2 gclr3 gbitx gwen0 gwen1 gwen2 gwen3 gwro
++ grsel0 grsel1 grsel2 grsel3 gpre grdb gaz] guard_sense
+.model guard_sense adc_bridge in_low={vddl/2} in_high={vddl/2}
+XGclr0 gclr0 edge_guard
+XGclr1 gclr1 edge_guard
+XGclr2 gclr2 edge_guard
+XGclr3 gclr3 edge_guard
+XGbitx gbitx edge_guard
+XGwen0 gwen0 edge_guard
+XGwen1 gwen1 edge_guard
+XGwen2 gwen2 edge_guard
+XGwen3 gwen3 edge_guard
+XGwro gwro edge_guard
+XGrsel0 grsel0 edge_guard
+XGrsel1 grsel1 edge_guard
+XGrsel2 grsel2 edge_guard
+XGrsel3 grsel3 edge_guard
+XGpre gpre edge_guard
+XGrdb grdb edge_guard
+XGaz gaz edge_guard
 
 * control drivers
 XDBITX bitx_s bitx bitxb vddl vdda 0 drive

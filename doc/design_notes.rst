@@ -301,8 +301,15 @@ Latch bench stalled at the bias node
    The latch bench ended in "timestep too small" at node ibias at 320 us, during the reads, at
    ss_cold_3v6 and ss_cold_bcs. Its bias input had no capacitance, the same fault that stopped
    an offset sample earlier, and it now has the 1 pF of the bias line to its pad like the other
-   benches. ss_cold_bcs then reads 0 errors, and tt and sf_cold still do, but ss_cold_3v6 ends
-   at 319.5 us at node vbn (run at commit d8d3c6e), which stays in signoff/pending.
+   benches. ss_cold_bcs then read 0 errors, and tt and sf_cold still did, but ss_cold_3v6 ended
+   at 319.5 us at node vbn (run at commit d8d3c6e), and the bench with the planted precharge
+   fault ended at 330.6 us at tt and 5.5 us at ss_cold. Each end sat just after a control edge,
+   where a kit buffer and a shifter flip inside one step, as in the conv bench. Every control
+   line of the latch bench now drives the conv bench's edge guards (through a bridge at half
+   VDDL), and the bias line gets the same 1 GOhm source resistance as conv's. With both, the
+   bench runs to its end at all five corners and at ss_cold_3v6, with and without the fault,
+   in about 3 CPU minutes a run (signoff sim, one run a corner, outside CI): 0 errors clean
+   and 4 errors with the fault at every one of them.
 
 Faults
 ------
@@ -345,13 +352,14 @@ Half-width DAC unit (dac_unit, caught by model_inl)
         - 1.97
         - 1.64
 
-Precharge drain on SENSE (weak_precharge, meant to be caught by latch_pattern)
+Precharge drain on SENSE (weak_precharge, caught by latch_pattern)
    The precharge PMOS of column_sense has its drain on SENSE instead of COL, so COL is never
    precharged and each of the four 0s in the pattern reads as a 1. At 71cee41 the latch bench
    reported 4 errors at every corner, against 0 without the fault. In the CI run at 0d57d2c,
-   whose latch bench has the bias line's 1 pF, it reads 4 errors at sf_cold, ff_hot and fs_hot,
-   but at tt and ss_cold the faulty run ends in "timestep too small" at node ibias. signoff counts
-   that as no catch, so the fault stays in as a listed miss in signoff/pending.
+   whose latch bench had gained the bias line's 1 pF, the faulty run ended in "timestep too
+   small" at node ibias at tt and ss_cold, which signoff counts as no catch. With the edge
+   guards on the latch bench's control lines (Latch bench stalled at the bias node, above) it
+   reads 4 errors at all five corners.
    A precharge PMOS that is merely weak is not caught. At w=0.3u l=40u it passes about 300 times less current (COL at 1 V, operating
    point at tt), and COL reaches only 2.16 V at tt by the end of the 125 ns gap between reads.
    The device's channel charge then lifts COL to 3.28 V as PRE_N rises (the bench's deck

@@ -1,10 +1,16 @@
 * column slice of four block rows with the global ramp, bias, drivers and column sense
 
 * kit buffer at VDDL, then the shifter up to VDDA
+* Lines whose complement nothing uses get the shifter without its complement output.
 .subckt level_drive A Y YB VDDL VDDA VSS
 XBUF AL A VDDL VSS sg13g2_buf_1
 XLS AL Y YB VDDL VDDA VSS level_shifter
 .ends level_drive
+
+.subckt level_drive_single A Y VDDL VDDA VSS
+XBUF AL A VDDL VSS sg13g2_buf_1
+XLS AL Y NXB VDDL VDDA VSS level_shifter_core
+.ends level_drive_single
 
 .subckt slice D0L D1L D2L D3L D4L D5L D6L D7L BITXL
 + SEL0L SEL1L SEL2L SEL3L RSTB0L RSTB1L RSTB2L RSTB3L WEN0L WEN1L WEN2L WEN3L
@@ -24,38 +30,38 @@ XD6 D6L D6 DB6 VDDL VDDA VSS level_drive
 XD7 D7L D7 DB7 VDDL VDDA VSS level_drive
 
 * global column controls
-XBITX BITXL BITX BITXB VDDL VDDA VSS level_drive
-XPRE PRENL PRE_N PRE VDDL VDDA VSS level_drive
+XBITX BITXL BITX VDDL VDDA VSS level_drive_single
+XPRE PRENL PRE_N VDDL VDDA VSS level_drive_single
 XSEL0 SEL0L SEL0 SELB0 VDDL VDDA VSS level_drive
 XSEL1 SEL1L SEL1 SELB1 VDDL VDDA VSS level_drive
 XSEL2 SEL2L SEL2 SELB2 VDDL VDDA VSS level_drive
 XSEL3 SEL3L SEL3 SELB3 VDDL VDDA VSS level_drive
-XRST0 RSTB0L RSTB0 RST0 VDDL VDDA VSS level_drive
-XRST1 RSTB1L RSTB1 RST1 VDDL VDDA VSS level_drive
-XRST2 RSTB2L RSTB2 RST2 VDDL VDDA VSS level_drive
-XRST3 RSTB3L RSTB3 RST3 VDDL VDDA VSS level_drive
-XWEN0 WEN0L WEN0 WENB0 VDDL VDDA VSS level_drive
-XWEN1 WEN1L WEN1 WENB1 VDDL VDDA VSS level_drive
-XWEN2 WEN2L WEN2 WENB2 VDDL VDDA VSS level_drive
-XWEN3 WEN3L WEN3 WENB3 VDDL VDDA VSS level_drive
-XCLR0 CLR0L CLR0 CLRB0 VDDL VDDA VSS level_drive
-XCLR1 CLR1L CLR1 CLRB1 VDDL VDDA VSS level_drive
-XCLR2 CLR2L CLR2 CLRB2 VDDL VDDA VSS level_drive
-XCLR3 CLR3L CLR3 CLRB3 VDDL VDDA VSS level_drive
-XRSEL0 RSEL0L RSEL0 RSELB0 VDDL VDDA VSS level_drive
-XRSEL1 RSEL1L RSEL1 RSELB1 VDDL VDDA VSS level_drive
-XRSEL2 RSEL2L RSEL2 RSELB2 VDDL VDDA VSS level_drive
-XRSEL3 RSEL3L RSEL3 RSELB3 VDDL VDDA VSS level_drive
+XRST0 RSTB0L RSTB0 VDDL VDDA VSS level_drive_single
+XRST1 RSTB1L RSTB1 VDDL VDDA VSS level_drive_single
+XRST2 RSTB2L RSTB2 VDDL VDDA VSS level_drive_single
+XRST3 RSTB3L RSTB3 VDDL VDDA VSS level_drive_single
+XWEN0 WEN0L WEN0 VDDL VDDA VSS level_drive_single
+XWEN1 WEN1L WEN1 VDDL VDDA VSS level_drive_single
+XWEN2 WEN2L WEN2 VDDL VDDA VSS level_drive_single
+XWEN3 WEN3L WEN3 VDDL VDDA VSS level_drive_single
+XCLR0 CLR0L CLR0 VDDL VDDA VSS level_drive_single
+XCLR1 CLR1L CLR1 VDDL VDDA VSS level_drive_single
+XCLR2 CLR2L CLR2 VDDL VDDA VSS level_drive_single
+XCLR3 CLR3L CLR3 VDDL VDDA VSS level_drive_single
+XRSEL0 RSEL0L RSEL0 VDDL VDDA VSS level_drive_single
+XRSEL1 RSEL1L RSEL1 VDDL VDDA VSS level_drive_single
+XRSEL2 RSEL2L RSEL2 VDDL VDDA VSS level_drive_single
+XRSEL3 RSEL3L RSEL3 VDDL VDDA VSS level_drive_single
 
 * row controls
 XAZ0 AZ0L AZ0 AZB0 VDDL VDDA VSS level_drive
 XAZ1 AZ1L AZ1 AZB1 VDDL VDDA VSS level_drive
 XAZ2 AZ2L AZ2 AZB2 VDDL VDDA VSS level_drive
 XAZ3 AZ3L AZ3 AZB3 VDDL VDDA VSS level_drive
-XRDB0 RDB0L RDB0 RD0 VDDL VDDA VSS level_drive
-XRDB1 RDB1L RDB1 RD1 VDDL VDDA VSS level_drive
-XRDB2 RDB2L RDB2 RD2 VDDL VDDA VSS level_drive
-XRDB3 RDB3L RDB3 RD3 VDDL VDDA VSS level_drive
+XRDB0 RDB0L RDB0 VDDL VDDA VSS level_drive_single
+XRDB1 RDB1L RDB1 VDDL VDDA VSS level_drive_single
+XRDB2 RDB2L RDB2 VDDL VDDA VSS level_drive_single
+XRDB3 RDB3L RDB3 VDDL VDDA VSS level_drive_single
 
 * ramp
 XBIAS IBIAS VBN VBC VDDA VSS bias

@@ -5,14 +5,48 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 START = "<!-- results: written by tools/results_table.py -->"
 END = "<!-- end of results -->"
 
 
-def block(run_dir: Path, command: str) -> str:
-    table = (run_dir / "spec" / "table.md").read_text().strip()
+# Rows of the model bench are the model's figures, and the flow and logic benches run at no
+# SPICE corner, though signoff's table files them under schematic and tt.
+WHERE = {
+    "flow": "slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C)",
+    "logic": "Icarus, no corner",
+}
+
+
+def benches_by_row(limits: Path) -> dict[str, str]:
+    """The bench behind each row's text, from the locked limits."""
+    specs = tomllib.loads(limits.read_text()).get("spec", [])
+    return {spec["about"]: spec["figure"].split(".")[0] for spec in specs}
+
+
+def relabel(table: str, benches: dict[str, str]) -> str:
+    lines = table.splitlines()
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    row_at, where_at, status_at = header.index("Row"), header.index("Where"), header.index("Status")
+    out = lines[:2]
+    for line in lines[2:]:
+        cells = line.strip().strip("|").split("|")
+        bench = benches.get(cells[row_at].strip())
+        if bench is None:
+            raise ValueError(f"row not in the limits: {cells[row_at].strip()!r}")
+        if bench == "model":
+            cells[status_at] = cells[status_at].replace("on the schematic", "on the model")
+        if bench in WHERE and cells[where_at].strip():
+            cells[where_at] = f" {WHERE[bench]} "
+            cells[status_at] = cells[status_at].replace(" on the schematic", "")
+        out.append("|" + "|".join(cells) + "|")
+    return "\n".join(out)
+
+
+def block(run_dir: Path, command: str, limits: Path) -> str:
+    table = relabel((run_dir / "spec" / "table.md").read_text().strip(), benches_by_row(limits))
     report = json.loads((run_dir / "report.json").read_text())
     verdict = report.get("verdict")
     if not verdict:
@@ -35,11 +69,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run", type=Path, default=Path("build/signoff/khabit"))
     parser.add_argument("--command", default="signoff run signoff/khabit.toml")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/khabit.limits.toml"))
     args = parser.parse_args(argv)
     try:
         text = args.readme.read_text()
-        new = block(args.run, args.command)
-    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        new = block(args.run, args.command, args.limits)
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
