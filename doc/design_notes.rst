@@ -96,7 +96,7 @@ Cosimulated sequencer could not step back
    step back with the analog solver. The bench now runs the synthesised sequencer (Yosys, then
    tools/seq2xspice.py) as XSPICE gates, with the 8 MHz clock from an XSPICE oscillator.
 
-Newton runaway through the DAC tree (partly open)
+Newton runaway through the DAC tree
    The conv bench died with "timestep too small" at control edges, at 2 to 19 us depending on
    edge rate, tolerances and corner. The kit's PSP103 is loaded through OSDI without Newton
    step limiting. When a level-shifter flip falls inside one large time step, the iterates run
@@ -111,7 +111,7 @@ Newton runaway through the DAC tree (partly open)
    third row's DAC move (tt, 19.13 us), in runs outside CI. The same kind of end stopped one
    of the 30 offset samples (one autozero for each offset sample, above).
 
-Fast flips at the end of constant-current ramps (open)
+Fast flips at the end of constant-current ramps
    Once the bridge edges were guarded, each early end that was examined node by node (six runs
    outside CI) came at the end of a ramp driven by a constant current. Such a ramp is linear,
    so its truncation error is zero and the step grows to 20 to 200 ns. The node it drives then
@@ -147,7 +147,7 @@ Fast flips at the end of constant-current ramps (open)
    at 301 us. With the first-inverter windows opened at 0.1 V and marked every 5 ns the run at
    tt reaches its end too (58 CPU minutes) and decodes 20, 85, 170 and 235 exactly.
 
-Cost of the whole conversion (open)
+Cost of the whole conversion
    One Newton iteration of the slice costs about 16.5 ms, 80 % of it in evaluating about 1700
    PSP and rppd devices, and a point takes 3.2 to 4.0 iterations (read by stopping the run every
    4 us; ngspice's summary line for the transient counts each iteration twice). Without any
@@ -167,6 +167,14 @@ Cost of the whole conversion (open)
    fewer points and the same codes, but ended sf_cold at 193 us, and a charge tolerance of 1e-13
    or trapezoidal integration moved SN by up to 0.9 mV (fifth recorded attempt on the whole
    conversion).
+   The 51 to 58 CPU minutes above were measured with up to twenty runs sharing the eight cores,
+   which reads up to two thirds high. With one run a core the deck of 8c3cc13 finished at every
+   corner in 34 to 37 CPU minutes. The budget is now 35 CPU minutes a corner, and CI lets conv
+   run for up to 60 minutes. The 22 level shifters whose complement nothing uses (BITX, PRE_N,
+   RSTB, WEN, CLR, RSEL and RDB) lost their complement output stage, 44 MOSFETs of about 1,700
+   devices. With that deck (commit 4774e83), five conv runs side by side beside at most three
+   short runs, each corner ran to its end in 24.2 to 25.3 CPU minutes (from /usr/bin/time -v of
+   signoff sim) and decoded the same codes as before at every corner.
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
@@ -288,14 +296,16 @@ at 3.6 V). The run on the circuits and benches of commit b650e2c (no mismatch) g
      - -0.95, +1.03, +1.68
      - -0.63, +0.59, +3.36
    * - latch pattern errors
-     - run ends at 319.5 us
+     - 0 (run ended at 319.5 us before the edge guards)
      - 0
      - 0
      - 0
 
-Two cases miss. The comparator is slowest at ff_hot_wcs, as at ff_hot (design review, case 19),
-and the pedestal at tap 255 leaves its window there as at ff_hot. At ss_cold_bcs the autozero
-headroom is 0.089 V, as case 17 found at ss_cold. All three stand in signoff/pending.
+The latch row was run again with the latch bench's edge guards, at commit 4774e83 (each
+crossing once, signoff sim, outside CI). The other rows were not run again. Three cases miss.
+The comparator is slowest at ff_hot_wcs, as at ff_hot (design review, case 19), and the
+pedestal at tap 255 leaves its window there as at ff_hot. At ss_cold_bcs the autozero headroom
+is 0.089 V, as case 17 found at ss_cold. All three stand in signoff/pending.
 
 Latch bench stalled at the bias node
    The latch bench ended in "timestep too small" at node ibias at 320 us, during the reads, at
