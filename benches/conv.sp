@@ -49,6 +49,7 @@ aout [dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 bitx sel3 sel2 sel1 sel0 rstb3 rst
 * control lines switch with the edges of kit cells
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n
 
+* step guards and breakpoint trains
 .include benches/conv_guards.spice
 
 XSLICE d0l d1l d2l d3l d4l d5l d6l d7l bitxl sel0l sel1l sel2l sel3l rstb0l rstb1l rstb2l rstb3l

@@ -74,8 +74,8 @@ In the same run the drawn block's own configuration, signoff/core.toml, ends in 
 
 | Command | What it does |
 |---|---|
-| `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235 |
-| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/ |
+| `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in about 24 minutes on one core (23.7 minutes from a fresh clone at 4774e83) |
+| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/, in TBD_TEST |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
