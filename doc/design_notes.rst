@@ -42,6 +42,82 @@ SN droop through the off PMOS switches (open)
    A real fix needs the off level of SELB and of the autozero PMOS gate about 0.6 to 1 V above
    SN rather than at VDDA, which the present ports do not allow. It stays open.
 
+Autozero switch opened in the wrong order on the drawn block
+   When AZ falls, GP must pass 2.5 V, which turns the PMOS switches off, before the shunt pulls
+   the middle node NM to VREFL. On the extracted block of commit 4f26d27 the order was lost at
+   every corner. GP carried about 14 fF of wiring against about 1 fF of gates on the schematic,
+   and its 25 nA driver took it past 2.5 V 717 ns after AZ fell, while the shunt closed at
+   440 ns, and SN stepped by -8.5 mV at the opening (idle bench at tt on the extracted block,
+   against 98 ns, 148 ns and -0.37 mV on the schematic). The extraction also showed 3.5 fF
+   between OUT and NPS, the source node of the GP driver, which drops by about 2 V as AZ falls
+   and kicks the loop while it opens.
+
+   A stronger GP driver or a longer XMSHP (which loads GN) would fix the order, but both move
+   the pedestal on the schematic at tt, to -8.3, -2.9 and +3.2 mV at taps 0, 128 and 255 with
+   XMGPS 1 um wide, and to -6.7, -3.5 and +1.3 mV with XMSHP 28 um long and a 3.7 um MIM on
+   SHG, against +0.53, -0.18 and +2.23 mV (pedestal bench at tt on 4f26d27 with each size
+   changed). The fix therefore leaves the GN and GP edges alone. SHG now charges a 4 um MIM (XCSHG) through XMSHP from a 2 um VBC current
+   source (XMSHS), and the layout draws the GP driver next to the switches it drives, with NPS
+   away from OUT. This takes GP to about 10 fF of wiring and removes the coupling to OUT. The
+   idle bench on the extracted block of commit e85e176 gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - GP past 2.5 V (ns)
+        - shunt closed (ns)
+        - SN step (mV)
+      * - tt
+        - 572
+        - 889
+        - +0.39
+      * - ss_cold
+        - 605
+        - 771
+        - +0.04
+      * - ff_hot
+        - 564
+        - 998
+        - +1.09
+      * - sf_cold
+        - 493
+        - 961
+        - +0.36
+      * - fs_hot
+        - 676
+        - 808
+        - +0.47
+      * - ss_cold_3v6
+        - 576
+        - 961
+        - +0.54
+      * - ff_hot_3v0
+        - 591
+        - 809
+        - +0.39
+      * - ss_cold_bcs
+        - 605
+        - 734
+        - +0.05
+      * - ff_hot_wcs
+        - 564
+        - 1042
+        - +1.03
+
+   The smallest margin is 129 ns at ss_cold_bcs. The shunt closes at most 1.04 us after AZ
+   falls, so NM is held at VREFL 0.5 us into the first 2 us step. On the schematic the
+   pedestal at taps 0, 128 and 255 moves by less than 0.5 mV (pedestal bench on e85e176). It
+   is +0.04, -0.22 and +2.14 mV at tt, -1.42, +0.69 and +1.44 mV at ss_cold, +0.15, +0.91 and
+   +3.83 mV at ff_hot, -0.68, -0.24 and +3.15 mV at sf_cold, and -0.51, +1.00 and +1.05 mV at
+   fs_hot. At ss_cold the later shunt moves tap 0 from -1.34 to -1.42 mV, a little further
+   outside the window. The drawn block's own pedestal is out of its window before and after
+   the fix (at tt +7.4, -3.3 and -2.8 mV on 4f26d27, +8.7, +3.8 and -1.3 mV on e85e176,
+   pedestal bench on the extracted block). The slow drawn GP and GN edges change how the dummy
+   cancels the switch charge, and the kick through NPS had pulled taps 0 and 128 down. The
+   switch and its dummy must be sized against the drawn edges before the channel takes the
+   block.
+
 Simulation of the held sense node
 ---------------------------------
 

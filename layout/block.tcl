@@ -282,12 +282,12 @@ set ncmp_centre_right {
     {MDUM1 nmos 2 1 1 VSS VSS VSS VSS}
     {MC nmos 2 0.5 1 OUT CG NX VSS}
     {MGNN nmos 0.3 0.45 1 GN AZB NGS VSS}
-    {MGPN nmos 0.3 0.45 1 GP AZ VSS VSS}
     {MSHN nmos 0.6 0.45 1 SHG GN VSS VSS}
     {MS1N nmos 0.6 0.45 1 OUT GN NM VSS}
     {MS2N nmos 0.7 0.45 1 NM GN SN VSS}
     {MSH nmos 0.3 0.45 1 NM SHG VREFL VSS}
     {MD2N nmos 0.3 0.45 1 SN GP SN VSS}
+    {MGPN nmos 0.3 0.45 1 VSS AZ GP VSS}
 }
 
 # pixel selects outside, mirrored
@@ -302,11 +302,15 @@ set ncmp_right {
 
 # comparator PMOS: the Wilson pair as ABBA about the axis, the follower and the Wilson output
 # device in their own wells
+# The GP driver sits at the end of the right centre half, beside the switches it drives, to keep
+# GP short. Its source node NPS drops by about 2 V as AZ falls, so it is kept away from OUT,
+# where it kicked the closing loop. The wide gap after MI3P keeps the left half the longer one,
+# so that GP at the end does not sit beside VRST.
 set pcmp_centre_left {
     {MI1P pmos 0.3 4 1 N1 OUT VDDA VDDA}
     {MI2P pmos 0.6 0.4 1 N2 N1 VDDA VDDA}
     {MI3P pmos 1 0.4 1 WR N2 VDDA VDDA}
-    {gap 3.5}
+    {gap 8}
     {MF pmos 8 1 2 VSS RAMP CG CG}
     {gap 3.5}
     {MP3 pmos 4 0.5 1 OUT NA NB NB}
@@ -319,11 +323,12 @@ set pcmp_centre_right {
     {MP1B pmos 8 1 2 NB NB VDDA VDDA}
     {MFS pmos 0.3 1 1 CG VBC VDDA VDDA}
     {MGNP pmos 0.3 0.4 1 GN AZB VDDA VDDA}
-    {MSHP pmos 0.3 4 1 SHG GN VDDA VDDA}
-    {MGPS pmos 0.3 1 1 NPS VBC VDDA VDDA}
-    {MGPP pmos 0.3 0.4 1 GP AZ NPS VDDA}
+    {MSHP pmos 0.3 4 1 SHG GN NSS VDDA}
+    {MSHS pmos 2 1 1 NSS VBC VDDA VDDA}
     {MS1P pmos 0.3 0.4 1 OUT GP NM VDDA}
     {MS2P pmos 0.3 0.4 1 NM GP SN VDDA}
+    {MGPS pmos 0.3 1 1 VDDA VBC NPS VDDA}
+    {MGPP pmos 0.3 0.4 1 NPS AZ GP VDDA}
 }
 
 # pixel selects and resets outside, mirrored
@@ -340,9 +345,10 @@ set pcmp_right {
     {MS3P_PIX pmos 0.3 0.5 1 SN SELB3 PD3 VDDA}
 }
 
-# capacitors over the top gate channel: CSN on the axis, the latch capacitors two a side
+# capacitors over the top gate channel: CSN near the axis, the latch capacitors two a side, and
+# the shunt delay capacitor at the right end near its driver
 set caps {
-    {CS0 2.6 STORE0} {CS1 2.6 STORE1} {CSN 7.3 SN} {CS2 2.6 STORE2} {CS3 2.6 STORE3}
+    {CS0 2.6 STORE0} {CS1 2.6 STORE1} {CSN 7.3 SN} {CS2 2.6 STORE2} {CS3 2.6 STORE3} {CSHG 4 SHG}
 }
 
 # Places the capacitors with their landings on the line base; returns their terminals.

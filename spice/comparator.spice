@@ -29,14 +29,20 @@ XMI3P WR N2 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XMI3N WR N2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * autozero gate drivers, slow on the opening edge
+* The drawn block puts about 10 fF of wiring on GP, so GP passes 2.5 V 0.5 to 0.7 us after
+* AZ falls. The shunt must close after that, so SHG charges CSHG from a VBC current source
+* and closes the shunt 0.7 to 1.1 us after AZ falls. Lengthening XMSHP instead would load GN
+* and move the pedestal.
 XMGNP GN AZB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMGNN GN AZB NGS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMGNS NGS VBN VSS VSS sg13_hv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ 0.1 uA, GN falls in about 170 ns
 XMGPS NPS VBC VDDA VDDA sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 25 nA
 XMGPP GP AZ NPS VDDA sg13_hv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMGPN GP AZ VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMSHP SHG GN VDDA VDDA sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, low trip so the shunt closes late
+XMSHS NSS VBC VDDA VDDA sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ VBC current source, sets the SHG slope on XCSHG
+XMSHP SHG GN NSS VDDA sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, low trip so the shunt closes late
 XMSHN SHG GN VSS VSS sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XCSHG SHG VSS cap_cmim w=4u l=4u $ sets the shunt delay, see above
 
 * T-switch from OUT to AZS, middle node to VREFL while open
 XMS1N OUT GN NM VSS sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ loop pole well above crossover
