@@ -89,19 +89,25 @@ proc row_nets {devices {extra {}}} {
 
 # Held and floating nodes get a VSS track on either side, since a few femtofarads from a
 # switching gate line move SN or a latch node by tens of millivolts.
-proc track_order {nets} {
+# Every stub to a track further from the row crosses the tracks before it, and a crossing
+# couples about 50 aF. In the comparator's source and drain channels the held tracks therefore
+# come last, where only their own short stubs cross other tracks. On SN the crossings of OUT,
+# NS1 and NM had added up to about 1.7 fF, which moved the trip by 5 to 9 mV.
+proc track_order {nets {held_last 0}} {
     global guarded
     set nets [lsort -unique $nets]
-    set order {}
+    set held {}
     foreach net $guarded {
         if {$net ni $nets} continue
-        if {![llength $order]} {lappend order VSS}
-        lappend order $net VSS
+        if {![llength $held]} {lappend held VSS}
+        lappend held $net VSS
     }
+    set others {}
     foreach net $nets {
-        if {$net ni $order} {lappend order $net}
+        if {$net ni $held} {lappend others $net}
     }
-    return $order
+    if {$held_last} {return [concat $others $held]}
+    return [concat $held $others]
 }
 
 # Via1 with the Metal1 around it that the deck wants (0.01, end caps 0.05 along y).
@@ -208,9 +214,9 @@ proc place_row {row y left centre_left centre_right right} {
 }
 
 # One Metal3 track a net; each terminal drops onto its own track through a via.
-proc route_channel {channel list start direction} {
+proc route_channel {channel list start direction {held_last 0}} {
     global pitch tracks
-    set order [track_order [lmap t $list {lindex $t 0}]]
+    set order [track_order [lmap t $list {lindex $t 0}] $held_last]
     set step [expr {$direction eq "down" ? -$pitch : $pitch}]
     set all [lmap t $list {lindex $t 1}]
     set done {}
@@ -266,8 +272,8 @@ set latch_right [concat [lreverse [latch 2]] [lreverse [latch 3]]]
 
 # comparator NMOS: the input pair as ABBA between dummies about the axis
 set ncmp_centre_left {
-    {MI1S nmos 0.2 4 1 NS1 VBN VSS VSS}
-    {MI1N nmos 0.3 0.45 1 N1 OUT NS1 VSS}
+    {MI1S nmos 0.2 4 1 VSS VBN NS1 VSS}
+    {MI1N nmos 0.3 0.45 1 NS1 OUT N1 VSS}
     {MI2N nmos 0.3 0.45 1 N2 N1 VSS VSS}
     {MI3N nmos 0.5 0.45 1 WR N2 VSS VSS}
     {MGNS nmos 0.2 4 1 NGS VBN VSS VSS}
@@ -284,8 +290,8 @@ set ncmp_centre_right {
     {MGNN nmos 0.3 0.45 1 GN AZB NGS VSS}
     {MSHN nmos 0.6 0.45 1 SHG GN VSS VSS}
     {MS1N nmos 0.6 0.45 1 OUT GN NM VSS}
-    {MS2N nmos 0.7 0.45 1 NM GN SN VSS}
     {MSH nmos 0.3 0.45 1 NM SHG VREFL VSS}
+    {MS2N nmos 0.7 0.45 1 NM GN SN VSS}
     {MD2N nmos 0.3 0.45 1 SN GP SN VSS}
     {MGPN nmos 0.3 0.45 1 VSS AZ GP VSS}
 }
@@ -408,7 +414,7 @@ foreach {row left centre_left centre_right right} $rows {
     set ds_top [expr {$y + 0.3 + ($down_count - 1) * $pitch}]
     set line [snap [expr {$ds_top + 0.5 - $low}]]
     place_row $row $line [set $left] [set $centre_left] [set $centre_right] [set $right]
-    route_channel $row,down $terminals($row,down) $ds_top down
+    route_channel $row,down $terminals($row,down) $ds_top down [expr {$row ne "latch"}]
 
     set gate_bottom [expr {$line + $high + 0.5}]
     set gate_top [expr {$gate_bottom + ($up_count - 1) * $pitch}]
