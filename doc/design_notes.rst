@@ -118,6 +118,58 @@ Autozero switch opened in the wrong order on the drawn block
    switch and its dummy must be sized against the drawn edges before the channel takes the
    block.
 
+Drawn SN followed OUT before the decision
+   On the extracted block of commit e85e176 the pedestal was +8.7, +3.8 and -1.3 mV at taps 0,
+   128 and 255 at tt and out of its window at every corner (pedestal bench on the extracted
+   block), against +0.04, -0.22 and +2.14 mV on the schematic. The sweep showed SN rising with
+   OUT while RAMP approached the trip, by 9 mV at tap 0. In the source and drain channels SN's
+   track was the first below the row, so every stub to a lower track crossed it, and the stubs
+   of NS1 and NM ran beside SN's own. NS1 follows OUT through the starved inverter, and NM falls
+   to VREFL when the shunt closes. The extraction gave 0.68 fF from NS1, 0.85 fF from NM and
+   0.14 fF from OUT onto SN. Removing every coupling onto SN from a net that moves brought the
+   extracted block to +2.21, +1.30 and +0.45 mV, and adding only the NS1 and OUT couplings to
+   the schematic took it to +9.28, +4.99 and +3.26 mV (pedestal bench at tt, e85e176, netlists
+   edited). Note that SN also carries about 84 fF of wiring to VSS, mostly its guard tracks, so
+   it is about twice the schematic's.
+
+   The comparator rows now put the held tracks last in their source and drain channels, MI1S
+   and MI1N are flipped so that VSS faces the pixel select's SN, and MSH sits between MS1N and
+   MS2N. SN then sees 0.13 fF from NM and under 0.06 fF from OUT and NS1. The pedestal bench on
+   the extracted block of commit fd2f9f8 gives, at taps 0, 128 and 255:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (mV)
+        - After (mV)
+      * - tt
+        - +8.72, +3.76, -1.32
+        - +3.62, +3.12, +1.52
+      * - ss_cold
+        - +3.97, +1.00, +2.42
+        - +0.15, +1.97, +1.68
+      * - ff_hot
+        - above +12, +6.50, +1.26
+        - +5.05, +3.95, +2.67
+      * - sf_cold
+        - above +12, +4.82, +0.67
+        - +4.34, +2.51, +2.21
+      * - fs_hot
+        - +6.25, +2.10, +3.15
+        - +1.82, +2.50, +1.78
+
+   The slope over the range is gone, but tap 0 still spreads from +0.15 mV at ss_cold to +5.05
+   mV at ff_hot, more than the 4 mV window. A size change only moves that spread: with XMS2N at
+   1.1 um tap 0 reads -1.50 mV at ss_cold and +3.72 mV at ff_hot (extracted netlist of fd2f9f8
+   edited), and a narrower dummy moves every corner down together. Part of the spread comes
+   from GP's swing to VDDA after the PMOS has opened. Deleting the dummy moves tt by -4.3, -3.1
+   and -1.6 mV, and deleting GP's 0.12 fF of wiring onto SN by -1.7, -1.8 and -1.4 mV. Both
+   grow with GP's swing, which the VOFF change cuts by 0.6 V at the 3.6 V corners, so the
+   switch and dummy are to be sized after that change. The idle bench on the extracted block
+   keeps the order, with 115 ns between GP and the shunt at ss_cold_bcs and 120 ns at fs_hot,
+   the smallest margins of the nine conditions.
+
 Simulation of the held sense node
 ---------------------------------
 
