@@ -158,8 +158,10 @@ atrain_mark [train] [train_mark] train_bridge
 .model train_bridge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 RTRAIN train_mark 0 1meg
 
-* the finer train for the first inverters
-awfine [wn10 wn11 wn12 wn13] wfine window_or
+* the finer train for the first inverters, and while RAMP slews down
+* A comparator whose SN the falling RAMP crosses flips back within a few ns, and at ss_cold its
+* Wilson node NA ran away there in 20 ns marks.
+awfine [wn10 wn11 wn12 wn13 wsd] wfine window_or
 afine_osc [rst_n fine_back] fine_clock fine_nand
 .model fine_nand d_nand rise_delay=5n fall_delay=5n
 afine_back fine_clock fine_back train_loop
