@@ -304,6 +304,18 @@ Cost of the whole conversion
    short runs, each corner ran to its end in 24.2 to 25.3 CPU minutes (from /usr/bin/time -v of
    signoff sim) and decoded the same codes as before at every corner.
 
+Comparator flipping back as RAMP slews down
+   With the autozero shunt's current source and MIM (Comparator, Autozero switch opened in the
+   wrong order on the drawn block), conv ended in "timestep too small" at ss_cold at 79.16 us,
+   while the other four corners ran to their end (runs of commit b0cb42c, outside CI). The
+   nodes saved up to the failure showed RAMP slewing down from 1.57 to 1.40 V and block 1's
+   comparator (forced to 85) flipping back, OUT falling from 2.30 to 1.89 V and the Wilson node
+   NA rising from 0.70 to 1.71 V over the last 30 points, at steps of 0.06 to 8 ns. The slew
+   window had only the 20 ns train. The 5 ns train of the first inverters now also runs while
+   RAMP slews down, and the deck of commit 12e8d17 runs to its end at all five corners in 25.6
+   to 28.1 CPU minutes (five runs side by side, outside CI), about 6 % more than without it. It
+   decodes the same codes as before, except 85 instead of 86 for the row forced to 85 at ff_hot.
+
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
    was open and every latch was neither written nor cleared, so the sense and storage nodes

@@ -229,7 +229,7 @@ once more by hand calculation (cases 32 to 36).
      - `make typ` stopped at the same limit with no code.
      - high
      - Same as case 24. `make typ` prints the four codes and the block power.
-     - `make typ` from a fresh clone, TBD_TYP
+     - `make typ` from a fresh clone at 4774e83: the four codes and 3.82 uW in 23.7 minutes
    * - 26
      - signoff/core.toml held its own corners and row, since no locked file of kind analog
        existed.
@@ -240,16 +240,21 @@ once more by hand calculation (cases 32 to 36).
      - Extracted block at tt: GP, with about 14 fF of drawn wiring, passes 2.5 V 717 ns after
        AZ falls while the shunt closes at 440 ns, so SN steps by -8.5 mV at the opening.
      - high
-     - Not fixed yet. The channel's benches keep the block's schematic until the switch
-       drivers hold the order with the drawn load.
-     - idle bench on the extracted block; autozero_order and core_layout in signoff/pending
+     - SHG charges a 26 fF MIM from a VBC current source, so the shunt closes later while the
+       GN and GP edges stay as they were, and the drawn GP driver sits beside its switches with
+       NPS away from OUT. On the extracted block GP is up 115 ns or more before the shunt
+       closes at all five corners and four crossings, and SN moves by at most +2.8 mV at the
+       opening. The channel's benches keep the schematic until the drawn pedestal is mended.
+     - idle bench on the extracted block (Design notes, Autozero switch opened in the wrong
+       order on the drawn block); core_layout in signoff/pending
    * - 28
      - ff_hot decodes 21, 86, 170 and 236, one high on three codes, with SN droop of +3.97 mV
        and a pedestal of +3.95 mV at tap 255.
      - high
      - Not fixed yet. VOFF, the lower of VREFH + 0.8 V and VDDA, is to be the off level of
        every PMOS gate on SN, with the dummy resized for the pedestal window.
-     - conv at ff_hot (TBD_FF); sn_droop and pedestal_window in signoff/pending
+     - conv at ff_hot (21, 85, 170 and 236 in TBD_CI); sn_droop and pedestal_window in
+       signoff/pending
    * - 29
      - The README's table marked the model's rows as met on the schematic and the flow's slack
        as tt.
@@ -263,7 +268,8 @@ once more by hand calculation (cases 32 to 36).
      - medium
      - The latch bench gets the conv bench's step guards on its control lines and the same
        source impedance on its bias line.
-     - latch at five corners and at ss_cold_3v6, with and without the fault (TBD_LATCH)
+     - latch at five corners and at ss_cold_3v6, with and without the fault
+       (signoff sim at 4774e83, outside CI: 0 errors clean and 4 with the fault everywhere)
    * - 31
      - Delay 1.023 us at 2 mV at ff_hot and 1.070 us at ff_hot_wcs, V_late 1.3 mV;
        vds_margin_v 0.098 V at sf_cold against 0.1 V.
@@ -296,7 +302,7 @@ once more by hand calculation (cases 32 to 36).
      - No setting had run the whole conversion at all five corners.
      - high
      - The deck with the lighter shifters was run to its end at all five corners before it
-       landed (TBD_FIVE), and CI runs all five.
+       landed (commit 12e8d17, 25.6 to 28.1 CPU minutes a corner), and CI runs all five.
      - conv at five corners in CI
    * - 36
      - A PMOS follower cannot put VOFF at VDDA when VDDA is 3.0 V: 0.65 to 0.73 V of off drive

@@ -44,6 +44,11 @@ VRAMP RAMPS 0 PWL(0 {v128} 6.5u {v128} 7u {v128-4m} 8u {v128-4m} 36u {v128+10m}
 RRAMP RAMPS RAMP 2k
 CLINE RAMP 0 4p
 
+* At the project's reltol of 1e-4 the charge that the opening switch leaves on SN depends on the
+* time steps taken, as in the offset bench, and one sample at sf_cold ended in 'timestep too
+* small' on IBIAS as RAMP returned at 37 us. At 1e-6 it runs through.
+.options reltol=1e-6
+
 .nodeset v(ibias)=0.85 v(vbn)=0.85
 
 * latches cleared and enabled, so that no latch node is left without a DC path
