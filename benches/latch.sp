@@ -192,6 +192,7 @@ CRSEL1 rsel1 0 20f
 CRSEL2 rsel2 0 20f
 CRSEL3 rsel3 0 20f
 CRDB rdb 0 20f
+CVBN vbn 0 40f
 
 .control
 save v(colbit) v(col) v(vddl) v(xblk.xl0.store)

@@ -252,9 +252,10 @@ every channel, and a VSS spine on either side. Without these guards the first pl
 Verification
 ~~~~~~~~~~~~
 
-signoff/core.toml carries its own corners and one row, because the channel's locked limits are
-of kind models, which has no layout checks. The figures below are from ``make core``, and the
-schematic's from ``signoff sim signoff/core.toml idle --corner tt --schematic``.
+signoff/core.toml is of kind analog and includes the block's own locked limits
+(signoff/core.limits.toml: tt, ss_cold and ff_hot, and the power at rest). The figures below
+are from ``make core`` at commit 8c3cc13 unless a row names another run, and the schematic's from
+``signoff sim signoff/core.toml idle --corner tt --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +279,15 @@ schematic's from ``signoff sim signoff/core.toml idle --corner tt --schematic``.
      - caught by LVS
      - 7 s
 
-The extracted block opens its autozero switch in the wrong order. GP carries about 14 fF of
-wiring, where the schematic has about 1 fF of gates, so its 25 nA pull-up lifts it past 2.5 V
-717 ns after AZ falls. The shunt closes at 440 ns, while the PMOS half of the switch still
-conducts, and SN moves by -8.5 mV before RAMP leaves (schematic: 98 ns, 148 ns and -0.37 mV;
-idle bench at tt). This stands in signoff/pending, and the channel's benches still simulate the
-block's schematic.
+The autozero switch must turn its PMOS half off (GP past 2.5 V) before the shunt pulls the
+middle node to VREFL. On the first drawn block GP carried about 14 fF of wiring, its 25 nA
+pull-up lifted it past 2.5 V 717 ns after AZ fell while the shunt closed at 440 ns, and SN moved
+by -8.5 mV at the opening (idle bench at tt on the extracted block). The shunt gate now charges a
+26 fF MIM from a VBC current source, and the GP driver sits beside the switches it drives. On
+the extracted block of commit fd2f9f8 GP is up 115 ns or more before the shunt closes at every
+corner and range crossing (Design notes, Autozero switch opened in the wrong order on the drawn
+block).
+
+The drawn block's pedestal still differs from the schematic's. Its taps 0 and 128 read +3.6 and
++3.1 mV at tt and up to +5.1 mV at ff_hot, against the designed -1 to +3 mV (signoff/pending,
+pedestal_window), so the channel's benches still simulate the block's schematic.

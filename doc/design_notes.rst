@@ -459,7 +459,12 @@ Latch bench stalled at the bias node
    VDDL), and the bias line gets the same 1 GOhm source resistance as conv's. With both, the
    bench runs to its end at all five corners and at ss_cold_3v6, with and without the fault,
    in about 3 CPU minutes a run (signoff sim, one run a corner, outside CI): 0 errors clean
-   and 4 errors with the fault at every one of them.
+   and 4 errors with the fault at every one of them. With the autozero shunt's current source
+   (commit 6b20424) the faulty run ended once more, at sf_cold at 319.5 us at node vbn, in the
+   CI run of that commit. VBN had only the bias cell's own MIM, where the slice carries 40 fF
+   of column wiring on it, and the latch bench now has that wire estimate too. It then runs to
+   its end at the five corners and at ss_cold_3v6, with and without the fault (0 and 4 errors,
+   signoff sim outside CI).
 
 Faults
 ------
