@@ -12,7 +12,7 @@ known codes without light.
 
 Every figure below is from the schematic, except in the Layout section, and names the run that
 made it. The channel's benches do not use the drawn block yet. "CI run" is `.ci/run` in a fresh
-clone at commit 0d57d2c (`signoff run signoff/khabit.toml`, verdict OPEN).
+clone at commit 072ed14 (`signoff run signoff/khabit.toml`, verdict PASS).
 
 Operating conditions
 --------------------
@@ -88,8 +88,20 @@ Performance
      - Value
      - Limit
      - Run
+   * - Forced codes 20, 85, 170, 235 at tt
+     - 20, 85, 170, 235
+     - within 1 LSB
+     - CI run, conv
+   * - Forced codes, worst at the five corners
+     - 19 to 21, 84 to 85, 170, 235 to 236
+     - within 1 LSB
+     - CI run, conv
+   * - Power per block in a conversion, tt (worst of the four, the block forced to 235)
+     - 3.82 uW
+     - at most 7 uW
+     - CI run, conv
    * - Comparator delay at 2 mV overdrive, ss_cold
-     - 0.586 us
+     - 0.589 us
      - at most 1 us
      - CI run, delay
    * - Least overdrive that decides by 1.875 us, ss_cold
@@ -97,7 +109,7 @@ Performance
      - design target 1.3 mV
      - CI run, delay
    * - Smallest VDS margin in the comparator at code 235, ss_cold
-     - 0.101 V
+     - 0.099 V
      - design contract 0.1 V
      - CI run, delay
    * - Input-referred noise, .noise estimate plus kT/C (worst, ff_hot)
@@ -109,7 +121,7 @@ Performance
      - at least 45 deg
      - CI run, azloop
    * - Offset sigma after autozero, 30 seeded samples at tt
-     - 0.44 mV
+     - 0.50 mV
      - at most 4 mV (stretch 2 mV)
      - CI run, offset
    * - Offset sigma before autozero, same samples
@@ -117,9 +129,9 @@ Performance
      - reported
      - CI run, offset
    * - Autozero pedestal at taps 0, 128 and 255, tt without mismatch
-     - +0.53, -0.18, +2.23 mV
+     - +0.04, -0.22, +2.14 mV
      - design window -1 to +3 mV
-     - pedestal bench, run outside CI (no row of the specification reads it)
+     - pedestal bench at e85e176, run outside CI (no row of the specification reads it)
    * - Ramp buffer error 1 us after a 128 LSB step (worst, fs_hot)
      - 0.017 LSB
      - at most 0.5 LSB
@@ -136,24 +148,22 @@ Performance
      - 0
      - 0
      - CI run, latch
-   * - Power per block
-     - not measured
-     - at most 7 uW
-     - conv does not finish (below)
 
-The forced codes 20, 85, 170 and 235 are not measured in CI yet, because the whole-slice
-conversion bench costs more than its 30 CPU minutes, and CI stops it after 15. In runs outside
-CI it reaches its end at tt in 58 CPU minutes and decodes 20, 85, 170 and 235 exactly. An earlier
-form of the bench reached its end at ss_cold, sf_cold and fs_hot in 51 to 55 CPU minutes, and a
-form with a single guard mark after each control edge at ss_cold, ff_hot and fs_hot, each
-decoding every forced code within 1 LSB. The design notes and the recorded attempts give the
-mechanism and the costs.
+Each corner's conversion decodes every forced code within 1 LSB. The codes are 20, 85, 170 and
+235 at tt, 19, 84, 170 and 235 at ss_cold, 21, 85, 170 and 236 at ff_hot, 20, 85, 170 and 236
+at sf_cold and 19, 85, 170 and 235 at fs_hot, and the worst block draws 3.35 to 4.30 uW
+(CI run, conv). One conversion costs 25.6 to 28.1 CPU minutes a corner on one core (the same
+deck at 12e8d17, five corners side by side outside CI), so ``make typ`` takes about half an
+hour. The model's forced codes at tt (20, 85, 169, 235) lie within 1 LSB of the transistors'.
 
-Some figures from runs outside CI miss their design budgets. SN droops 3.97 mV over 560 us at
-tap 0 at ff_hot (budget 0.5 mV). The autozero pedestal leaves its window of -1 to +3 mV at tap
-255 at ff_hot (+3.95 mV), sf_cold (+3.19 mV) and the range crossing ff_hot_wcs (+3.36 mV), and at
-tap 0 at ss_cold (-1.34 mV). At ff_hot_wcs (ff, 70 C, 3.6 V, passives at wcs) the comparator
-takes 1.07 us at 2 mV. Each stands in signoff/pending.
+Some figures miss their design budgets. SN droops 3.97 mV over 560 us at tap 0 at ff_hot
+(budget 0.5 mV, delay bench outside CI). The autozero pedestal leaves its window of -1 to +3 mV
+at tap 255 at ff_hot (+3.83 mV) and sf_cold (+3.15 mV), at tap 0 at ss_cold (-1.42 mV, pedestal
+bench at e85e176) and at tap 255 at the range crossing ff_hot_wcs (+3.36 mV, b650e2c). At
+ff_hot the comparator takes 1.02 us at 2 mV, and at ff_hot_wcs (ff, 70 C, 3.6 V, passives at
+wcs) 1.07 us. At ss_cold the comparator's smallest VDS margin is 0.099 V and 0.089 V at the end
+of autozero (CI run, delay), against a design contract of 0.1 V. Each stands in
+signoff/pending.
 
 Conversion timing
 -----------------
@@ -187,8 +197,8 @@ Curves
    :width: 100%
 
 One bit plane of the conversion (plane 5, four steps of 2 us), from the conv deck at tt run to
-80 us (``make plots``, with the deck that the CI run at 1f7f345 wrote, which the final CI run
-at 0d57d2c shares). RAMP visits the boundaries 32, 96, 160 and 224.
+80 us (``make plots``, with the deck that the CI run at 1f7f345 wrote, before the shifters
+lost their unused complement stages and the autozero shunt its new drive). RAMP visits the boundaries 32, 96, 160 and 224.
 Block 1, forced to code 85, holds SN near 1.54 V, and about 40 mV lower while RAMP sits far
 below it (design review, case 15). When RAMP steps past SN at the second
 boundary, OUT rises and WR falls, so that latch keeps the BITX value set 125 ns before the step
@@ -201,9 +211,9 @@ first boundary and the comparator flips back, with WEN low.
 The model's transfer curve for one block at tt, with its INL and DNL, from the model bench of
 the CI run. The model takes its DAC taps, buffer settling, comparator delay, noise, offset and
 pedestal from block simulations at the same corner (Real-number model). Over the 64 blocks of
-the sweep at tt, ``make tester SWEEP=64`` reads a worst INL of 0.39 LSB and DNL of 0.25 LSB, a
-gain spread of 0.015 % (sigma) and an offset spread of 0.12 LSB (sigma, about 0.05 % of full
-scale), and passes. The sensor of "A Nyquist-rate pixel-level ADC for CMOS image sensors"
+the sweep at tt, ``make tester SWEEP=64`` (from a fresh clone at 072ed14, 60 s) reads a worst
+INL of 0.37 LSB and DNL of 0.25 LSB, a gain spread of 0.016 % (sigma) and an offset spread of
+0.07 LSB (sigma, about 0.03 % of full scale), and passes. The sensor of "A Nyquist-rate pixel-level ADC for CMOS image sensors"
 (section A 320x240 Image Sensor) measured an INL of 2.3 LSB, a DNL of 1.2 LSB and gain and
 offset fixed-pattern noise of 0.24 % and 0.2 %. Its figures include the photodiodes and the
 readout, which the TEST path and the model leave out, and our blocks share one RAMP, so only the
@@ -213,7 +223,7 @@ comparator's residual offset and the DAC's unit spread separate them here.
    :width: 90%
 
 The comparator's offset over the 30 seeded samples at tt, before and after autozero, from the
-offset bench of the CI run. Autozero brings the sigma from 5.6 mV to 0.44 mV, against the
+offset bench of the CI run. Autozero brings the sigma from 5.6 mV to 0.50 mV, against the
 specification's 4 mV (stretch 2 mV).
 
 Layout
@@ -232,7 +242,7 @@ NMOS with the NMOS select switches, and the comparator's PMOS with the PMOS sele
 switches. The MIM capacitors lie over the top gate channel, with CSN on the block axis and two
 latch capacitors on either side. A net has one Metal3 track in each channel that it uses, and a
 Metal4 spine near the middle of its devices joins its tracks across channels. The block measures
-103.3 x 82.0 um (8,472 um2).
+about 112 x 83 um (9,318 um2, CI run at 072ed14).
 
 Matching and symmetry
 ~~~~~~~~~~~~~~~~~~~~~
@@ -270,10 +280,10 @@ are from ``make core`` at commit 8c3cc13 unless a row names another run, and the
      - match
      - 2 s
    * - Extraction, capacitance only
-     - 626 fF of wiring, 457 fF of it to VSS (mostly the guards)
+     - 628 fF of wiring at 072ed14 (626 fF at 8c3cc13, 457 fF of it to VSS, mostly the guards)
      - 2 s
    * - Block power at rest in a conversion, extracted, tt
-     - 3.88 uW (at most 7 uW; schematic 3.88 uW)
+     - 3.88 uW at 072ed14 (at most 7 uW; schematic 3.88 uW)
      - 8 to 12 s
    * - CSN's TopMetal1 strap left out (planted fault)
      - caught by LVS

@@ -160,7 +160,9 @@ signoff/pending under the row named beside them.
      - signoff noted that the latch bench's operating point converged only through the
        transient fallback.
      - low
-     - The supplies ramp from zero, and CLR clears every latch before the first write.
+     - Not fixed. The supplies ramp from zero and CLR clears every latch before the first
+       write, so every latch starts from a defined state, but signoff still notes that the
+       latch bench's operating point converged only through the transient fallback.
      - latch at every corner
    * - 19
      - The comparator is slowest at ff_hot, 1.023 us at 2 mV of overdrive, with V_late at
@@ -224,7 +226,7 @@ once more by hand calculation (cases 32 to 36).
      - high
      - conv's limit in signoff/khabit.toml is 60 minutes, which lets the slowest corner finish
        while CI runs its other benches beside it.
-     - conv at five corners in CI, TBD_CI
+     - conv at five corners in the CI run at 072ed14, every code within 1 LSB
    * - 25
      - `make typ` stopped at the same limit with no code.
      - high
@@ -253,7 +255,7 @@ once more by hand calculation (cases 32 to 36).
      - high
      - Not fixed yet. VOFF, the lower of VREFH + 0.8 V and VDDA, is to be the off level of
        every PMOS gate on SN, with the dummy resized for the pedestal window.
-     - conv at ff_hot (21, 85, 170 and 236 in TBD_CI); sn_droop and pedestal_window in
+     - conv at ff_hot (21, 85, 170 and 236 in the CI run at 072ed14); sn_droop and pedestal_window in
        signoff/pending
    * - 29
      - The README's table marked the model's rows as met on the schematic and the flow's slack
@@ -295,8 +297,11 @@ once more by hand calculation (cases 32 to 36).
      - At 43 to 58 CPU minutes a corner, five conv runs on two cores would take 130 to 170
        minutes.
      - medium
-     - Measured instead: TBD_CPU CPU minutes for the whole of CI, TBD_TWO minutes on two cores
-       within CI's 120.
+     - Measured instead. The whole of CI took 34.4 minutes and 182.8 CPU minutes at 6b20424
+       and 40.4 minutes and 206.6 CPU minutes at 072ed14 (fresh clones, nothing else running),
+       so about 105 minutes on two cores, within CI's 120. The second run sits just above the
+       budget of 40 minutes and 200 CPU minutes, and conv is five of its largest runs at 25 to
+       28 CPU minutes each.
      - CI's wall time and CPU minutes, recorded with each landing
    * - 35
      - No setting had run the whole conversion at all five corners.

@@ -31,51 +31,52 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit 0d57d2c, verdict OPEN.
+From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit 072ed14, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Forced code 20 decodes within 1 LSB, typical | at least 19, at most 21 |  |  |  |  |  | not measured |
-| Forced code 85 decodes within 1 LSB, typical | at least 84, at most 86 |  |  |  |  |  | not measured |
-| Forced code 170 decodes within 1 LSB, typical | at least 169, at most 171 |  |  |  |  |  | not measured |
-| Forced code 235 decodes within 1 LSB, typical | at least 234, at most 236 |  |  |  |  |  | not measured |
-| Forced code 20 decodes within 1 LSB | at least 19, at most 21 |  |  |  |  |  | not measured |
-| Forced code 85 decodes within 1 LSB | at least 84, at most 86 |  |  |  |  |  | not measured |
-| Forced code 170 decodes within 1 LSB | at least 169, at most 171 |  |  |  |  |  | not measured |
-| Forced code 235 decodes within 1 LSB | at least 234, at most 236 |  |  |  |  |  | not measured |
-| Power per shared-comparator block during a conversion | at most 7 |  | uW |  |  |  | not measured |
-| Offset sigma after autozero | at most 4 | 0.44259 | mV | tt, sigma of 30 samples | 0.44259 | 0.44259 | met on the schematic |
-| Offset sigma after autozero, stretch | at most 2 | 0.44259 | mV | tt, sigma of 30 samples | 0.44259 | 0.44259 | met on the schematic (stretch) |
-| Offset sigma before autozero, reported | no limit | 5.5652 | mV | tt, sigma of 30 samples | 5.5652 | 5.5652 | measured on the schematic (stretch) |
-| Input-referred noise of comparator and input node (.noise estimate plus autozero kT/C) | at most 1 | 0.68773 | mV | ff_hot | 0.51759 | 0.68773 | met on the schematic |
-| Comparator delay at 2 mV overdrive, slow cold | at most 1 | 0.58648 | us | ss_cold | 0.58648 | 0.58648 | met on the schematic |
+| Forced code 20 decodes within 1 LSB, typical | at least 19, at most 21 | 20 |  | tt | 20 | 20 | met on the schematic |
+| Forced code 85 decodes within 1 LSB, typical | at least 84, at most 86 | 85 |  | tt | 85 | 85 | met on the schematic |
+| Forced code 170 decodes within 1 LSB, typical | at least 169, at most 171 | 170 |  | tt | 170 | 170 | met on the schematic |
+| Forced code 235 decodes within 1 LSB, typical | at least 234, at most 236 | 235 |  | tt | 235 | 235 | met on the schematic |
+| Forced code 20 decodes within 1 LSB | at least 19, at most 21 | 19 |  | ss_cold | 19 | 21 | met on the schematic |
+| Forced code 85 decodes within 1 LSB | at least 84, at most 86 | 84 |  | ss_cold | 84 | 85 | met on the schematic |
+| Forced code 170 decodes within 1 LSB | at least 169, at most 171 | 170 |  | tt | 170 | 170 | met on the schematic |
+| Forced code 235 decodes within 1 LSB | at least 234, at most 236 | 236 |  | ff_hot | 235 | 236 | met on the schematic |
+| Power per shared-comparator block during a conversion | at most 7 | 3.818 | uW | tt | 3.818 | 3.818 | met on the schematic |
+| Offset sigma after autozero | at most 4 | 0.5006 | mV | tt, sigma of 30 samples | 0.5006 | 0.5006 | met on the schematic |
+| Offset sigma after autozero, stretch | at most 2 | 0.5006 | mV | tt, sigma of 30 samples | 0.5006 | 0.5006 | met on the schematic (stretch) |
+| Offset sigma before autozero, reported | no limit | 5.5654 | mV | tt, sigma of 30 samples | 5.5654 | 5.5654 | measured on the schematic (stretch) |
+| Input-referred noise of comparator and input node (.noise estimate plus autozero kT/C) | at most 1 | 0.68773 | mV | ff_hot | 0.51757 | 0.68773 | met on the schematic |
+| Comparator delay at 2 mV overdrive, slow cold | at most 1 | 0.58861 | us | ss_cold | 0.58861 | 0.58861 | met on the schematic |
 | Phase margin of the comparator in its autozero loop | at least 45 | 92.437 | deg | ss_cold | 92.437 | 95.769 | met on the schematic |
 | Ramp buffer error 1 us after the largest bit-plane step | at most 0.5 | 0.017408 | LSB | fs_hot | 0.009216 | 0.017408 | met on the schematic |
 | Ramp buffer supply current | at most 60 | 38.626 | uA | ff_hot | 38.464 | 38.626 | met on the schematic |
 | Phase margin of the ramp buffer at unity gain with the 4 pF line | at least 45 | 66.472 | deg | ff_hot | 66.472 | 72.618 | met on the schematic |
 | Latch pattern errors after write, hold and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| INL over a 256-level sweep of 64 blocks (model) | at most 1.5 | 0.4534 | LSB | ff_hot | 0.3389 | 0.4534 | met on the schematic |
-| DNL over a 256-level sweep of 64 blocks (model), stretch | at most 0.5 | 0.377 | LSB | ff_hot | 0.2512 | 0.377 | met on the schematic (stretch) |
-| Model's code for forced code 20, typical | at least 18, at most 22 | 20 |  | tt | 20 | 20 | met on the schematic |
-| Model's code for forced code 85, typical | at least 83, at most 87 | 84 |  | tt | 84 | 84 | met on the schematic |
-| Model's code for forced code 170, typical | at least 168, at most 172 | 169 |  | tt | 169 | 169 | met on the schematic |
-| Model's code for forced code 235, typical | at least 233, at most 237 | 235 |  | tt | 235 | 235 | met on the schematic |
-| Sequencer bench failures (self-checking, around the model) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 96.958 | ns | tt | 96.958 | 96.958 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
-| Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| INL over a 256-level sweep of 64 blocks (model) | at most 1.5 | 0.5316 | LSB | ff_hot | 0.3172 | 0.5316 | met on the model |
+| DNL over a 256-level sweep of 64 blocks (model), stretch | at most 0.5 | 0.3777 | LSB | ff_hot | 0.1261 | 0.3777 | met on the model (stretch) |
+| Model's code for forced code 20, typical | at least 18, at most 22 | 20 |  | tt | 20 | 20 | met on the model |
+| Model's code for forced code 85, typical | at least 83, at most 87 | 85 |  | tt | 85 | 85 | met on the model |
+| Model's code for forced code 170, typical | at least 168, at most 172 | 169 |  | tt | 169 | 169 | met on the model |
+| Model's code for forced code 235, typical | at least 233, at most 237 | 235 |  | tt | 235 | 235 | met on the model |
+| Sequencer bench failures (self-checking, around the model) | at most 0 | 0 |  | Icarus, no corner | 0 | 0 | met |
+| Unknown outputs after reset (Icarus) | at most 0 | 0 |  | Icarus, no corner | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 96.958 | ns | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 96.958 | 96.958 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0979 | ns | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 0.0979 | 0.0979 | met |
+| Routing violations after detailed route | at most 0 | 0 |  | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 0 | 0 | met |
 <!-- end of results -->
 
-In the same run the drawn block's own configuration, signoff/core.toml, ends in `SIGNOFF PASS core`
+The model agrees with the transistors on the four forced codes at tt within 1 LSB (goal
+model_agreement_lsb, 1 in the same run). In the same run the drawn block's own configuration, signoff/core.toml, ends in `SIGNOFF PASS core`
 (DRC, LVS, extraction, the extracted block's power at rest and the planted CSN fault).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in about 24 minutes on one core (23.7 minutes from a fresh clone at 4774e83) |
-| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/, in TBD_TEST |
+| `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in 24 to 28 minutes on one core (23.7 minutes from a fresh clone at 4774e83, 26.9 CPU minutes for the deck of 12e8d17) |
+| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 34.4 and 40.4 minutes of wall time (183 and 207 CPU minutes) in two fresh-clone runs at 6b20424 and 072ed14 |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
