@@ -56,8 +56,8 @@ Autozero switch opened in the wrong order on the drawn block
    the pedestal on the schematic at tt, to -8.3, -2.9 and +3.2 mV at taps 0, 128 and 255 with
    XMGPS 1 um wide, and to -6.7, -3.5 and +1.3 mV with XMSHP 28 um long and a 3.7 um MIM on
    SHG, against +0.53, -0.18 and +2.23 mV (pedestal bench at tt on 4f26d27 with each size
-   changed). The fix therefore leaves the GN and GP edges alone. SHG now charges a 4 um MIM (XCSHG) through XMSHP from a 2 um VBC current
-   source (XMSHS), and the layout draws the GP driver next to the switches it drives, with NPS
+   changed). The fix therefore leaves the GN and GP edges alone. SHG now charges a 4 um MIM
+   (XCSHG) through XMSHP from a 2 um VBC current source (XMSHS), and the layout draws the GP driver next to the switches it drives, with NPS
    away from OUT. This takes GP to about 10 fF of wiring and removes the coupling to OUT. The
    idle bench on the extracted block of commit e85e176 gives:
 
@@ -366,6 +366,11 @@ Offset samples of the model bench stalled at a 5 ns autozero edge
    moves the trip by up to 0.6 mV, so the model takes only their spread, and the pedestal comes
    from the nominal deck with the 5 ns edge (model bench at the five corners; Real-number model,
    section Blocks and equations).
+   With the autozero shunt's current source (comparator of commit e85e176) sample 2 at sf_cold
+   ended in "timestep too small" on IBIAS at 37.1 us, as RAMP returned after the first sweep.
+   Its deck reads the trip as expected at reltol 1e-6, as the offset bench already runs, and
+   the model bench's samples now do (model bench at the five corners, outside CI, and the CI
+   run at 072ed14).
 
 Sequencer
 ---------
