@@ -297,11 +297,11 @@ once more by hand calculation (cases 32 to 36).
      - At 43 to 58 CPU minutes a corner, five conv runs on two cores would take 130 to 170
        minutes.
      - medium
-     - Measured instead. The whole of CI took 34.4 minutes and 182.8 CPU minutes at 6b20424
-       and 40.4 minutes and 206.6 CPU minutes at 072ed14 (fresh clones, nothing else running),
-       so about 105 minutes on two cores, within CI's 120. The second run sits just above the
-       budget of 40 minutes and 200 CPU minutes, and conv is five of its largest runs at 25 to
-       28 CPU minutes each.
+     - Measured instead. The whole of CI took 34.4 minutes and 182.8 CPU minutes at 6b20424,
+       40.4 minutes and 206.6 CPU minutes at 072ed14 and 39.7 minutes and 209.9 CPU minutes at
+       8d9a4e5 (fresh clones, nothing else running), so about 105 minutes on two cores, within
+       CI's 120. The last two runs sit 3 to 5 % above the budget of 200 CPU minutes, which is
+       not met yet. conv is five of its largest runs at 25 to 28 CPU minutes each.
      - CI's wall time and CPU minutes, recorded with each landing
    * - 35
      - No setting had run the whole conversion at all five corners.

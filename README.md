@@ -76,7 +76,7 @@ model_agreement_lsb, 1 in the same run). In the same run the drawn block's own c
 | Command | What it does |
 |---|---|
 | `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in 24 to 28 minutes on one core (23.7 minutes from a fresh clone at 4774e83, 26.9 CPU minutes for the deck of 12e8d17) |
-| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 34.4 and 40.4 minutes of wall time (183 and 207 CPU minutes) in two fresh-clone runs at 6b20424 and 072ed14 |
+| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 34.4, 40.4 and 39.7 minutes of wall time (183, 207 and 210 CPU minutes) in fresh-clone runs at 6b20424, 072ed14 and 8d9a4e5 |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
