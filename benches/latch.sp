@@ -194,9 +194,11 @@ CRSEL3 rsel3 0 20f
 CRDB rdb 0 20f
 CVBN vbn 0 40f
 
+* A maximum step of 1 us (the tran line) lets the two 300 us holds pass in a few hundred steps;
+* every edge and read is a breakpoint of its own source.
 .control
 save v(colbit) v(col) v(vddl) v(xblk.xl0.store)
-tran 100n 636u
+tran 1u 636u
 
 * COLBIT 250 ns into each read, 1011 then 0100
 meas tran vl find v(vddl) at=318u

@@ -63,6 +63,8 @@ CLINE RAMP 0 4p
 * At the project's reltol of 1e-4 the charge that the opening switch leaves on SN depends on
 * the time steps taken: the same sample read -0.36 or -0.08 mV after different histories.
 * At 1e-6 it reads within 0.01 mV of 1e-7 and of a 2 ns maximum step, for a quarter more time.
+* A 50 ns maximum step (the tran line) reads within 0.006 mV of a 10 ns one in each of the 30
+* samples at tt, in half the time.
 .options gmin=1e-15 reltol=1e-6
 
 * The bias diode is fed by an ideal current source, so Newton can throw IBIAS far off
@@ -75,7 +77,7 @@ XBLK PD0 PD1 PD2 PD3 VRST SEL0 LO LO LO SELB0 HI HI HI LO LO LO LO AZ AZB
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
-tran 10n 128u
+tran 50n 128u
 let vhalf = v(vdda)[0]/2
 
 * trip from two sweep rates

@@ -71,6 +71,12 @@ VINJECT INJECT 0 DC 0 AC 1
 * gmin stepping, which costs about 2000 iterations on the whole string.
 .nodeset v(ibias)=0.8 v(vbn)=0.8 v(ramp)=1.7 v(fb)=1.7
 
+* KLU: with Sparse 1.3 the string's matrix took 25 ms a factorisation at ss_cold (121 s of
+* factoring in a 135 s run, against 1.3 s with KLU and the same figures). KLU needs the
+* default gmin here: at 1e-15 it found the matrix singular at the AC operating point at
+* sf_cold (node n6_0 of the switch tree). The bench holds no sense node that gmin would drain.
+.options klu gmin=1e-12
+
 .control
 save v(ramp) i(vidd)
 tran 20n 27u

@@ -526,3 +526,37 @@ Precharge drain on SENSE (weak_precharge, caught by latch_pattern)
    rerun with COL saved), and the pattern reads back clean at tt, ss_cold and fs_hot. A
    precharge from VDDL gives 4 errors at four corners, but its run at ss_cold ends in "timestep
    too small" at 633.9 us, and signoff counts a run that breaks off as no catch.
+
+Continuous integration
+----------------------
+
+CI over its 200 CPU minutes
+   Two green fresh-clone runs of .ci/run took 206.6 and 209.9 CPU minutes (commits 072ed14 and
+   8d9a4e5), against the plan's 200 (Architecture, Budgets). Beside conv's five corners (about
+   135 CPU minutes) the largest costs were the latch bench, run twice at five corners because
+   the precharge fault reruns it (about 33), the model bench, likewise run twice (about 18),
+   the offset bench's 30 samples (6) and the ramp buffer bench (4.3, 2.7 of it at ss_cold).
+   Measured one bench at a time with /usr/bin/time, outside CI:
+
+   - rbuf at ss_cold spent 121 of its 135 s factoring the string's matrix in Sparse 1.3, 25 ms
+     a factorisation. KLU takes 1.3 s for the same points and gives the same figures at the
+     five corners and the four crossings (13.98 to 22.01 CPU s a run). At the bench's gmin of
+     1e-15 KLU found the AC operating point singular at sf_cold, so the bench takes the default
+     gmin; it holds no sense node.
+   - The latch bench's maximum step was its printing step of 100 ns, so the two 300 us holds
+     took 6,000 steps. At 1 us the run at tt took 178 CPU s instead of 225 and read the same
+     errors (0, and 4 with the precharge fault) at the five corners and ss_cold_3v6. A relative
+     tolerance of 1e-3, ngspice's own trtol of 7, or both, cut its first 20 us by 25, 20 and 57
+     %, but each ended some corner in "timestep too small" (three to six runs of twelve), so
+     the bench keeps the project's tolerances: about 170 accepted points an edge go into the
+     flip of the kit buffer and shifter at steps of 5 to 10 ps, and the guards add 7 % of the
+     points.
+   - The offset bench's 30 samples at a 50 ns maximum step instead of 10 ns read within
+     0.006 mV of each other sample by sample and took 187 CPU s instead of 361 (sigma 0.5004
+     against 0.5006 mV).
+   - The model bench's eight offset samples a corner at 50 ns instead of 10 ns moved its
+     residue sigma by at most 0.0021 mV and left every printed figure unchanged; its trip deck
+     at 50 ns moved the pedestals by up to 0.45 mV and stopped at ff_hot and sf_cold, so it
+     keeps 10 ns. With the model's functions static, Icarus runs the 64-block sweep in 24 s
+     instead of 33 s a corner with the same transfer file. The bench took 465 CPU s at five
+     corners instead of 534.

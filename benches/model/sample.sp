@@ -48,6 +48,9 @@ CLINE RAMP 0 4p
 * time steps taken, as in the offset bench, and one sample at sf_cold ended in 'timestep too
 * small' on IBIAS as RAMP returned at 37 us. At 1e-6 it runs through.
 .options reltol=1e-6
+* A 50 ns maximum step (the tran line) moves the spread of the eight samples by at most 0.0021 mV
+* against 10 ns at each corner. The trip deck keeps 10 ns: at 50 ns its pedestals moved by up
+* to 0.45 mV and two corners stopped.
 
 .nodeset v(ibias)=0.85 v(vbn)=0.85
 
@@ -57,7 +60,7 @@ XBLK PD0 PD1 PD2 PD3 VRST LO LO LO LO HI HI HI HI LO LO LO LO AZ AZB
 
 .control
 save v(ramp) v(xblk.wr) v(vdda)
-tran 10n 46u
+tran 50n 46u
 let vhalf = v(vdda)[0]/2
 meas tran sa when v(xblk.wr)=$&vhalf fall=1 from=8u to=36u
 meas tran sb when v(xblk.wr)=$&vhalf fall=1 from=38u to=45u

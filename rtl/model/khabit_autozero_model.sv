@@ -14,17 +14,17 @@ module khabit_autozero_model;
   int seed = 1;
 
   // Lagrange parabola in the tap index
-  function automatic real pedestal(input real tap);
+  function real pedestal(input real tap);
     return pedestal_0 * (tap - 128.0) * (tap - 255.0) / (128.0 * 255.0)
          - pedestal_128 * tap * (tap - 255.0) / (128.0 * 127.0)
          + pedestal_255 * tap * (tap - 128.0) / (255.0 * 127.0);
   endfunction
 
-  function automatic real residue();
+  function real residue();
     return residue_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  function automatic real ktc();
+  function real ktc();
     return ktc_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 

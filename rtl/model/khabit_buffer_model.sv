@@ -11,22 +11,22 @@ module khabit_buffer_model;
   real tail_ratio = 0.0;
   real tail_tau = 0.3;       // us
 
-  function automatic real linear_range();
+  function real linear_range();
     return slew_rate * tau;
   endfunction
 
-  function automatic real slew_time(input real step);
+  function real slew_time(input real step);
     return (step > linear_range()) ? (step - linear_range()) / slew_rate : 0.0;
   endfunction
 
   // main error e(t), RAMP = new level - e(t), for a rising step
-  function automatic real error(input real step, input real t);
+  function real error(input real step, input real t);
     if (t < slew_time(step)) return step - slew_rate * t;
     return ((step < linear_range()) ? step : linear_range()) * $exp(-(t - slew_time(step)) / tau);
   endfunction
 
   // time at which the main error falls to a given level
-  function automatic real time_to(input real step, input real remaining);
+  function real time_to(input real step, input real remaining);
     real start;
     if (remaining >= step) return 0.0;
     if (remaining >= linear_range()) return (step - remaining) / slew_rate;
@@ -34,7 +34,7 @@ module khabit_buffer_model;
     return slew_time(step) + tau * $ln(start / remaining);
   endfunction
 
-  function automatic real tail(input real step);
+  function real tail(input real step);
     return tail_ratio * step;
   endfunction
 

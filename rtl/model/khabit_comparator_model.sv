@@ -10,11 +10,11 @@ module khabit_comparator_model;
   real noise_rms = 0.0;      // mV, comparator alone, per decision
   int seed = 1;
 
-  function automatic real delay(input real overdrive_mv);
+  function real delay(input real overdrive_mv);
     return delay_fixed + charge / overdrive_mv;
   endfunction
 
-  function automatic real noise();
+  function real noise();
     return noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 

@@ -14,11 +14,11 @@ module khabit_dac_model;
   real nominal [0:CODES-1];
   real level [0:CODES-1];
 
-  function automatic real lsb();
+  function real lsb();
     return (vrefh - vrefl) / CODES;
   endfunction
 
-  function automatic real tap(input int code);
+  function real tap(input int code);
     return level[code];
   endfunction
 
