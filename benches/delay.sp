@@ -1,12 +1,13 @@
-comparator delay at 2 mV overdrive, late-decision overdrive, headroom and SN droop
+comparator delay at 2 mV overdrive (near and far side), late-decision overdrive, headroom and SN droop
 .include spice/block.spice
 
 .param lsb=3.90625m
 .param v0=1.2 v20={1.2+20*lsb} v235={1.2+235*lsb} v255={1.2+255*lsb}
+.param v64={1.2+64*lsb} v128={1.2+128*lsb} v192={1.2+192*lsb}
 
 * pass flags and trip levels, set from the control block
-.param find=1 trial=0 hold=0
-.param trip20={v20} trip235={v235}
+.param find=1 trial=0 hold=0 far=0
+.param trip20={v20} trip235={v235} trip192={v192}
 
 * supplies, bias and references
 VDD VDDA 0 {vdd}
@@ -37,29 +38,35 @@ CPD2 PD2 0 30f
 CPD3 PD3 0 30f
 
 * autozero, closed from t = 0 so that SN is driven at the operating point
-* delay passes: code 20 until 8 us, code 235 from 119 to 123 us
+* delay passes: code 20 (far side: tap 192) until 8 us, code 235 from 119 to 123 us, tap 192
+* from 230 to 234 us
 * droop pass: tap 0 until 8 us, tap 255 from 571 to 579 us
 VAZA AZA 0 PWL(0 {(1-hold)*vdd} 8u {(1-hold)*vdd} 8.005u 0
-+ 119u 0 119.005u {(1-hold)*vdd} 123u {(1-hold)*vdd} 123.005u 0)
++ 119u 0 119.005u {(1-hold)*vdd} 123u {(1-hold)*vdd} 123.005u 0
++ 230u 0 230.005u {(1-hold)*vdd} 234u {(1-hold)*vdd} 234.005u 0)
 VAZH AZS AZA PWL(0 {hold*vdd} 8u {hold*vdd} 8.005u 0
 + 571u 0 571.005u {hold*vdd} 579u {hold*vdd} 579.005u 0)
 RAZ AZS AZ 1k
 VAZB AZBX 0 {vdd}
 VAZBA AZBY AZBX PWL(0 {-(1-hold)*vdd} 8u {-(1-hold)*vdd} 8.005u 0
-+ 119u 0 119.005u {-(1-hold)*vdd} 123u {-(1-hold)*vdd} 123.005u 0)
++ 119u 0 119.005u {-(1-hold)*vdd} 123u {-(1-hold)*vdd} 123.005u 0
++ 230u 0 230.005u {-(1-hold)*vdd} 234u {-(1-hold)*vdd} 234.005u 0)
 VAZBH AZBS AZBY PWL(0 {-hold*vdd} 8u {-hold*vdd} 8.005u 0
 + 571u 0 571.005u {-hold*vdd} 579u {-hold*vdd} 579.005u 0)
 RAZB AZBS AZB 1k
 
-* RAMP is the sum of three sources, one per pass
-* find: two slow sweeps per code, 0.2 and 0.8 mV/us
+* RAMP is the sum of four sources, one per pass
+* find: two slow sweeps per code, 0.2 and 0.8 mV/us, at codes 20 and 235 and at tap 192
 VRF RAMPS RMID PWL(
 + 0u {find*v20} 8.5u {find*v20} 8.52u {find*(v20-8m)} 10u {find*(v20-8m)}
 + 90u {find*(v20+8m)} 90.02u {find*(v20-8m)} 92u {find*(v20-8m)}
 + 112u {find*(v20+8m)} 112.02u {find*(v20-8m)} 114.98u {find*(v20-8m)}
 + 115u {find*v235} 123.5u {find*v235} 123.52u {find*(v235-8m)} 125u {find*(v235-8m)}
 + 205u {find*(v235+8m)} 205.02u {find*(v235-8m)} 207u {find*(v235-8m)}
-+ 227u {find*(v235+8m)} 227.02u {find*(v235-8m)} 229.98u {find*(v235-8m)})
++ 227u {find*(v235+8m)} 227.02u {find*(v235-8m)} 229.98u {find*(v235-8m)}
++ 230u {find*v192} 234.5u {find*v192} 234.52u {find*(v192-8m)} 236u {find*(v192-8m)}
++ 316u {find*(v192+8m)} 316.02u {find*(v192-8m)} 318u {find*(v192-8m)}
++ 338u {find*(v192+8m)} 338.02u {find*(v192-8m)})
 * trial: 2 LSB below the trip for 2 us, then a step to the overdrive
 VRT RMID RLOW PWL(
 + 0u {trial*v20} 8.5u {trial*v20} 8.52u {trial*(trip20-2*lsb)}
@@ -81,7 +88,12 @@ VRT RMID RLOW PWL(
 + 149.5u {trial*(trip235-2*lsb)} 149.52u {trial*(trip235+0.5m)} 151.5u {trial*(trip235+0.5m)} 151.52u {trial*(trip235-2*lsb)}
 + 229.98u {trial*(trip235-2*lsb)})
 * hold: tap 0, then tap 255, each held for 560 us after autozero
-VRH RLOW 0 PWL(0 {hold*v0} 569u {hold*v0} 569.02u {hold*v255})
+VRH RLOW RFAR PWL(0 {hold*v0} 569u {hold*v0} 569.02u {hold*v255})
+* far side: autozero at tap 192, then tap 128 and tap 64 for 2 us each as in planes 7 and 6,
+* then the large first step of plane 6 from tap 64 to 2 mV above the trip at tap 192. While
+* RAMP sits 0.5 V below SN, the comparator's cascode gate follows it and pulls SN down.
+VRFAR RFAR 0 PWL(0 {far*v192} 8.5u {far*v192} 8.52u {far*v128} 10.5u {far*v128}
++ 10.52u {far*v64} 12.5u {far*v64} 12.52u {far*(trip192+2.0m)})
 RRAMP RAMPS RAMP 2k
 CLINE RAMP 0 4p
 
@@ -107,7 +119,7 @@ save v(ramp) v(xblk.wr) v(vdda) v(ut) v(xblk.xcmp.tail) v(xblk.xcmp.na) v(xblk.x
 * trip level from two sweep rates
 * The lag behind a ramp of slope s grows as 1/sqrt(s), so the sweeps at s and 4s
 * extrapolate to the static trip as 2 v(s) - v(4s).
-tran 5n 230u
+tran 5n 341u
 let vhalf = v(vdda)[0]/2
 meas tran s20a when v(xblk.wr)=$&vhalf fall=1 from=10u to=90u
 meas tran s20b when v(xblk.wr)=$&vhalf fall=1 from=92u to=112u
@@ -122,12 +134,21 @@ let t235 = 2*f235a - f235b
 let trip20_mv = (t20 - 1.278125)*1000
 let trip235_mv = (t235 - 2.11796875)*1000
 print trip20_mv trip235_mv
+meas tran s192a when v(xblk.wr)=$&vhalf fall=1 from=236u to=316u
+meas tran s192b when v(xblk.wr)=$&vhalf fall=1 from=318u to=338u
+meas tran f192a find v(ramp) at=$&s192a
+meas tran f192b find v(ramp) at=$&s192b
+let t192 = 2*f192a - f192b
+let trip192_mv = (t192 - 1.95)*1000
+print trip192_mv
 set t20s = "$&t20"
 set t235s = "$&t235"
+set t192s = "$&t192"
 alterparam find = 0
 alterparam trial = 1
 alterparam trip20 = $t20s
 alterparam trip235 = $t235s
+alterparam trip192 = $t192s
 reset
 
 * trials from the conversion state
@@ -219,6 +240,26 @@ let vds_margin_az_v = vecmin(mg) - sat
 print mg
 print vds_margin_az_v
 alterparam trial = 0
+alterparam far = 1
+reset
+
+* far side: delay from the step off tap 64, and how far SN was pulled down before it
+* WR must still be high just before the step and fall after it; a run without that edge fails.
+tran 5n 16u
+let vhalf = v(vdda)[0]/2
+meas tran snaz find v(xblk.sn) at=8.45u
+meas tran snlow find v(xblk.sn) at=12.49u
+meas tran wrlow find v(xblk.wr) at=12.49u
+meas tran wfar when v(xblk.wr)=$&vhalf fall=1 from=12.5u to=16u
+let far_sn_mv = (snlow - snaz)*1000
+let far_td_us = (wfar - 12.5u)*1e6
+if wrlow lt vhalf
+  echo "delay: WR fell before the far-side step, so the step gave no decision"
+  let far_td_us = 1000
+end
+print far_sn_mv
+print far_td_us
+alterparam far = 0
 alterparam hold = 1
 reset
 
