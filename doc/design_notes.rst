@@ -214,6 +214,16 @@ Offset sweep lag
    flip at small overdrive. The offset and delay benches sweep at two rates, s and 4 s, and
    take 2 v(s) - v(4 s).
 
+Far-side delay case that could not cross
+   The first far-side case started RAMP at the previous plane's last boundary, which lies above
+   SN at codes 20 and 235, so its step to 2 mV above SN was a fall, WR never fell, and a failed
+   measure would have kept the near-side figure. The case now follows plane 6: autozero at tap
+   192, taps 128 and 64 for 2 us each, then the step to 2 mV above the trip at tap 192, which
+   the find pass measures. While RAMP sits 0.5 V below SN, the cascode gate pulls SN down by 69
+   to 80 mV; it returns with RAMP, and the comparator decides 0.38 to 0.81 us after the step
+   (delay bench at commit 7b9b70a, five corners and four crossings, outside CI). A step that
+   ends below the trip leaves the measure without a value, which voids the run.
+
 Whole-slice conversion bench
 ----------------------------
 

@@ -140,10 +140,14 @@ signoff/pending under the row named beside them.
      - conv at tt, 49.9 us, RAMP at 1.325 V: SN of the row forced to 235 sits 114 mV below its
        tap, because the cascode gate follows RAMP and the SN device's drain goes into triode.
      - medium
-     - Not fixed yet. The move is charge-conserving and returns with RAMP, so every code
-       decodes at every corner, but no bench shows the crossing from the far side on its own.
-     - conv at every corner; the delay bench's far-side case is not built (delay_far_side in
-       signoff/pending)
+     - Kept: the move is charge-conserving and returns with RAMP. The delay bench's far-side
+       case (case 23) autozeroes at tap 192, holds RAMP at taps 128 and 64 for 2 us each, and
+       steps to 2 mV above the trip at tap 192. SN is pulled down by 69 to 80 mV before the
+       step, and the comparator decides 0.38 to 0.81 us after it, sooner than from 2 LSB
+       below, at every corner and crossing. delay_far (at most 1 us at ss_cold, beside the
+       specification's delay row) is a project row.
+     - delay bench at commit 7b9b70a at the five corners and four crossings, one run each
+       outside CI; CI runs it at ss_cold
    * - 16
      - Offset sample 6 ended in "timestep too small" at node ibias at 81 us, so offset_az had
        no value.
@@ -200,9 +204,12 @@ signoff/pending under the row named beside them.
      - As first written, the far-side delay case started above SN at codes 20 and 235, so the
        step to 2 mV above SN was a fall and WR never fell.
      - medium
-     - Not built yet. The case is to start from the large first step of plane 6 (tap 64 to tap
-       192, SN just below tap 192), and a case with no WR edge fails.
-     - delay_far_side in signoff/pending
+     - Built as in case 15. The case measures its own trip at tap 192 in the find pass, so
+       the step ends 2 mV above it. A run whose WR does not fall after the step leaves the
+       measure without a value, which voids the run; one whose WR fell before the step
+       prints 1000 us.
+     - delay bench at commit 7b9b70a; the same deck with the step ending 2 mV below the trip
+       (run by hand at tt) stopped at the failed measure
 
 Review of the third to fifth landings
 -------------------------------------
