@@ -301,3 +301,14 @@ block).
 The drawn block's pedestal still differs from the schematic's. Its taps 0 and 128 read +3.6 and
 +3.1 mV at tt and up to +5.1 mV at ff_hot, against the designed -1 to +3 mV (signoff/pending,
 pedestal_window), so the channel's benches still simulate the block's schematic.
+
+Three recorded attempts have run the channel's benches on the extracted block, outside CI
+(doc/attempts, the channel on the extracted block). With a 1e15 ohm shunt on every node for
+KLU's operating point, the whole conversion ran to its end at tt in 34.8 CPU minutes and decoded
+21, 87, 171 and 236 (block power 3.96 uW), one code outside its window. The extracted
+comparator is too slow: at 2 mV of overdrive it does not decide within 2 us at code 20 at tt,
+and takes 1.03 us at code 235 at ss_cold, against 0.78 and 0.59 us on the schematic. OUT, the
+first stage's high-impedance output, carries 31 fF of wiring that the schematic lacks; with its
+terminals drawn side by side it carries 17.9 fF, which still leaves 1.58 us at ss_cold and
+costs GP the autozero order at fs_hot and ss_cold_bcs. The extracted noise is 0.284 mV at tt,
+because SN's guards add 93 fF to its 80 fF MIM, and the autozero loop's phase margin 88.1 deg.
