@@ -12,7 +12,7 @@ known codes without light.
 
 Every figure below is from the schematic, except in the Layout section, and names the run that
 made it. The channel's benches do not use the drawn block yet. "CI run" is `.ci/run` in a fresh
-clone at commit 072ed14 (`signoff run signoff/khabit.toml`, verdict PASS).
+clone at commit df59bb4 (`signoff run signoff/khabit.toml`, verdict PASS).
 
 Operating conditions
 --------------------
@@ -103,6 +103,11 @@ Performance
    * - Comparator delay at 2 mV overdrive, ss_cold
      - 0.589 us
      - at most 1 us
+     - CI run, delay
+   * - Comparator delay at 2 mV after RAMP's step from tap 64 to tap 192, ss_cold (SN pulled
+       69 mV down before it)
+     - 0.384 us
+     - at most 1 us (project row)
      - CI run, delay
    * - Least overdrive that decides by 1.875 us, ss_cold
      - 0.7 mV

@@ -570,3 +570,7 @@ CI over its 200 CPU minutes
      keeps 10 ns. With the model's functions static, Icarus runs the 64-block sweep in 24 s
      instead of 33 s a corner with the same transfer file. The bench took 465 CPU s at five
      corners instead of 534.
+
+   With these, .ci/run in a fresh clone at df59bb4 (which also added the delay bench's
+   far-side pass) took 36.3 minutes of wall time and 184.4 CPU minutes, and ended in SIGNOFF
+   PASS for both configurations with the same codes and power as before and the offset sigma within 0.0002 mV.

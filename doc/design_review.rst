@@ -308,7 +308,10 @@ once more by hand calculation (cases 32 to 36).
        40.4 minutes and 206.6 CPU minutes at 072ed14 and 39.7 minutes and 209.9 CPU minutes at
        8d9a4e5 (fresh clones, nothing else running), so about 105 minutes on two cores, within
        CI's 120. The last two runs sit 3 to 5 % above the budget of 200 CPU minutes, which is
-       not met yet. conv is five of its largest runs at 25 to 28 CPU minutes each.
+       not met there. The ramp buffer bench moved to KLU, the latch bench's holds to a 1 us
+       step, the offset bench's and the model's offset samples to a 50 ns step, and the model's
+       functions became static (Design notes, CI over its 200 CPU minutes). The run at df59bb4
+       took 36.3 minutes and 184.4 CPU minutes, conv 26.2 to 28.7 minutes a corner inside it.
      - CI's wall time and CPU minutes, recorded with each landing
    * - 35
      - No setting had run the whole conversion at all five corners.

@@ -31,3 +31,18 @@ def test_limits_give_each_row_its_bench(tmp_path):
     limits = tmp_path / "x.limits.toml"
     limits.write_text('[[spec]]\nname = "a"\nabout = "INL (model)"\nfigure = "model.inl_lsb"\n')
     assert results_table.benches_by_row(limits) == {"INL (model)": "model"}
+
+
+def test_project_rows_count_beside_the_locked_ones(tmp_path):
+    limits = tmp_path / "x.limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nabout = "INL (model)"\nfigure = "model.inl_lsb"\n')
+    project = tmp_path / "x.toml"
+    project.write_text('[[spec]]\nname = "b"\nabout = "Far delay"\nfigure = "delay.far_td_us"\n')
+    assert results_table.benches_by_row(limits, project) == {"INL (model)": "model", "Far delay": "delay"}
+    assert results_table.benches_by_row(limits) == {"INL (model)": "model"}
+
+
+def test_project_file_without_rows_adds_none(tmp_path):
+    project = tmp_path / "x.toml"
+    project.write_text('[[bench]]\nname = "delay"\ndeck = "d.sp"\n')
+    assert results_table.benches_by_row(project) == {}

@@ -20,10 +20,13 @@ WHERE = {
 }
 
 
-def benches_by_row(limits: Path) -> dict[str, str]:
-    """The bench behind each row's text, from the locked limits."""
-    specs = tomllib.loads(limits.read_text()).get("spec", [])
-    return {spec["about"]: spec["figure"].split(".")[0] for spec in specs}
+def benches_by_row(*configs: Path) -> dict[str, str]:
+    """The bench behind each row's text, from the locked limits and the project's own rows."""
+    benches = {}
+    for config in configs:
+        for spec in tomllib.loads(config.read_text()).get("spec", []):
+            benches[spec["about"]] = spec["figure"].split(".")[0]
+    return benches
 
 
 def relabel(table: str, benches: dict[str, str]) -> str:
@@ -45,8 +48,8 @@ def relabel(table: str, benches: dict[str, str]) -> str:
     return "\n".join(out)
 
 
-def block(run_dir: Path, command: str, limits: Path) -> str:
-    table = relabel((run_dir / "spec" / "table.md").read_text().strip(), benches_by_row(limits))
+def block(run_dir: Path, command: str, configs: list[Path]) -> str:
+    table = relabel((run_dir / "spec" / "table.md").read_text().strip(), benches_by_row(*configs))
     report = json.loads((run_dir / "report.json").read_text())
     verdict = report.get("verdict")
     if not verdict:
@@ -69,11 +72,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run", type=Path, default=Path("build/signoff/khabit"))
     parser.add_argument("--command", default="signoff run signoff/khabit.toml")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
-    parser.add_argument("--limits", type=Path, default=Path("signoff/khabit.limits.toml"))
+    parser.add_argument("--limits", type=Path, action="append",
+                        help="a file of [[spec]] rows; default the locked limits and signoff/khabit.toml")
     args = parser.parse_args(argv)
     try:
         text = args.readme.read_text()
-        new = block(args.run, args.command, args.limits)
+        configs = args.limits or [Path("signoff/khabit.limits.toml"), Path("signoff/khabit.toml")]
+        new = block(args.run, args.command, configs)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit 072ed14, verdict PASS.
+From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit df59bb4, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.to
 | Forced code 170 decodes within 1 LSB | at least 169, at most 171 | 170 |  | tt | 170 | 170 | met on the schematic |
 | Forced code 235 decodes within 1 LSB | at least 234, at most 236 | 236 |  | ff_hot | 235 | 236 | met on the schematic |
 | Power per shared-comparator block during a conversion | at most 7 | 3.818 | uW | tt | 3.818 | 3.818 | met on the schematic |
-| Offset sigma after autozero | at most 4 | 0.5006 | mV | tt, sigma of 30 samples | 0.5006 | 0.5006 | met on the schematic |
-| Offset sigma after autozero, stretch | at most 2 | 0.5006 | mV | tt, sigma of 30 samples | 0.5006 | 0.5006 | met on the schematic (stretch) |
-| Offset sigma before autozero, reported | no limit | 5.5654 | mV | tt, sigma of 30 samples | 5.5654 | 5.5654 | measured on the schematic (stretch) |
+| Offset sigma after autozero | at most 4 | 0.50043 | mV | tt, sigma of 30 samples | 0.50043 | 0.50043 | met on the schematic |
+| Offset sigma after autozero, stretch | at most 2 | 0.50043 | mV | tt, sigma of 30 samples | 0.50043 | 0.50043 | met on the schematic (stretch) |
+| Offset sigma before autozero, reported | no limit | 5.5655 | mV | tt, sigma of 30 samples | 5.5655 | 5.5655 | measured on the schematic (stretch) |
 | Input-referred noise of comparator and input node (.noise estimate plus autozero kT/C) | at most 1 | 0.68773 | mV | ff_hot | 0.51757 | 0.68773 | met on the schematic |
 | Comparator delay at 2 mV overdrive, slow cold | at most 1 | 0.58861 | us | ss_cold | 0.58861 | 0.58861 | met on the schematic |
 | Phase margin of the comparator in its autozero loop | at least 45 | 92.437 | deg | ss_cold | 92.437 | 95.769 | met on the schematic |
@@ -65,6 +65,7 @@ From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.to
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 96.958 | ns | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 96.958 | 96.958 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0979 | ns | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 0.0979 | 0.0979 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | slow and fast Liberty (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C) | 0 | 0 | met |
+| Comparator delay at 2 mV overdrive after the step from tap 64 to tap 192 | at most 1 | 0.38433 | us | ss_cold | 0.38433 | 0.38433 | met on the schematic |
 <!-- end of results -->
 
 The model agrees with the transistors on the four forced codes at tt within 1 LSB (goal
@@ -76,7 +77,7 @@ model_agreement_lsb, 1 in the same run). In the same run the drawn block's own c
 | Command | What it does |
 |---|---|
 | `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in 24 to 28 minutes on one core (23.7 minutes from a fresh clone at 4774e83, 26.9 CPU minutes for the deck of 12e8d17) |
-| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 34.4, 40.4 and 39.7 minutes of wall time (183, 207 and 210 CPU minutes) in fresh-clone runs at 6b20424, 072ed14 and 8d9a4e5 |
+| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 36.3 minutes of wall time and 184.4 CPU minutes (user and system, /usr/bin/time -v) in a fresh clone at df59bb4, within the plan's 40 minutes and 200 CPU minutes; earlier runs took 40.4 and 39.7 minutes (207 and 210 CPU minutes) at 072ed14 and 8d9a4e5 |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
