@@ -574,3 +574,9 @@ CI over its 200 CPU minutes
    With these, .ci/run in a fresh clone at df59bb4 (which also added the delay bench's
    far-side pass) took 36.3 minutes of wall time and 184.4 CPU minutes, and ended in SIGNOFF
    PASS for both configurations with the same codes and power as before and the offset sigma within 0.0002 mV.
+   A second run at 1035be9, whose decks and circuits are those of df59bb4, gave the same
+   results table in 48.5 minutes and 243 CPU minutes (conv 33.7 to 37.5 minutes a corner),
+   while the machine ran about 37 % slower: the rbuf run at tt took 19.7 CPU s after it against
+   14.4 three hours before, and conv's KLU operating point on the extracted block 29.2 against
+   21.2. The budget holds on this machine at the speed of the first run, not when it slows by a
+   third.
