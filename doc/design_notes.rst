@@ -34,6 +34,19 @@ Bias filter
    model stalled the solver whenever a step threw IBIAS far off. A long NMOS in triode (about
    200 kOhm) with the MIM on VBN replaces it.
 
+Comparator too slow on the drawn block (open)
+   On the extracted block the comparator does not decide within 2 us at code 20 at tt, and
+   takes 1.03 us at code 235 at ss_cold (0.78 and 0.59 us on the schematic; delay bench on the
+   extracted block, second recorded attempt on the extracted channel). Cause: OUT, the first
+   stage's high-impedance output, carries 31 fF of drawn wiring that the schematic lacks; it
+   must slew from the autozero level to the starved inverter's trip on the tens of nanoamperes
+   that 2 mV steers, and 31 fF added to the schematic's OUT alone reproduces the miss. Drawing
+   OUT's terminals side by side took it to 17.9 fF but left 1.58 us at ss_cold and lengthened
+   GP, which lost the autozero order at fs_hot and ss_cold_bcs (third attempt). In that drawing
+   the NWell strip that merges the wells beside the shorter centre half first reached the
+   follower's own well and shorted CG to VDDA (LVS); a VDDA-well device at the end of that half
+   mended it. Not fixed: the comparator needs room for OUT's wiring in the circuit.
+
 SN droop through the off PMOS switches (open)
    Every off PMOS that touches SN with its gate at VDDA leaks about 0.9 pA per um of width at
    ff_hot with SN at 1.2 V, and the leak scales with width and gate-to-SN voltage rather than
@@ -325,6 +338,14 @@ Comparator flipping back as RAMP slews down
    RAMP slews down, and the deck of commit 12e8d17 runs to its end at all five corners in 25.6
    to 28.1 CPU minutes (five runs side by side, outside CI), about 6 % more than without it. It
    decodes the same codes as before, except 85 instead of 86 for the row forced to 85 at ff_hot.
+
+Operating point of the slice on the extracted block
+   With the extracted block, KLU found conv's operating point singular at nodes outside the block
+   (a kit buffer's inner node, a shifter node) and returned NaN; Sparse converged after gmin
+   stepping in 90 CPU s, and removing every wiring capacitor of the block did not help KLU. A
+   shunt of 1e15 ohm from every node to ground (rshunt, 2 fA at 2 V) let KLU converge in 21 CPU
+   s, and the whole conversion then ran to its end at tt (second recorded attempt on the
+   extracted channel). The schematic channel in CI does not need it and does not carry it.
 
 Operating point of the slice
    While the sequencer's outputs were still zero at the operating point, every autozero switch
