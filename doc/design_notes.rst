@@ -599,5 +599,7 @@ CI over its 200 CPU minutes
    results table in 48.5 minutes and 243 CPU minutes (conv 33.7 to 37.5 minutes a corner),
    while the machine ran about 37 % slower: the rbuf run at tt took 19.7 CPU s after it against
    14.4 three hours before, and conv's KLU operating point on the extracted block 29.2 against
-   21.2. The budget holds on this machine at the speed of the first run, not when it slows by a
-   third.
+   21.2. A third run at d802226 (design notes only beyond 1035be9) took 41.1 minutes and 214.6
+   CPU minutes (conv 30.5 to 32.9 minutes a corner), again with the same results table. The
+   budget holds on this machine at the speed of the first run, not when it slows by a sixth or
+   more, so it stays in signoff/pending (ci_time).
