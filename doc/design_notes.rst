@@ -603,3 +603,8 @@ CI over its 200 CPU minutes
    CPU minutes (conv 30.5 to 32.9 minutes a corner), again with the same results table. The
    budget holds on this machine at the speed of the first run, not when it slows by a sixth or
    more, so it stays in signoff/pending (ci_time).
+   A sixth recorded attempt on conv's cost (2026-12-22, eight runs on eight cores, outside CI)
+   dropped the guard marks at 1 and 4 ns, the 5 ns train while RAMP slews down and trtol's 7
+   for 14. It ran four corners about 30 % cheaper within 1 LSB of every forced code, but ended
+   sf_cold in "timestep too small" at 225 us; keeping all six marks ended tt and ss_cold
+   instead. The deck stays as landed.
