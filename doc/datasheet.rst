@@ -11,8 +11,10 @@ pin forces each block's input node from RAMP through the autozero path, so a tes
 known codes without light.
 
 Every figure below is from the schematic, except in the Layout section, and names the run that
-made it. The channel's benches do not use the drawn block yet. "CI run" is `.ci/run` in a fresh
-clone at commit df59bb4 (`signoff run signoff/khabit.toml`, verdict PASS).
+made it. The channel's benches do not use the drawn block yet. The drawn block fails the
+forced-code row at four of the five corners and the delay row at ss_cold (signoff/pending,
+core_layout). "CI run" is `.ci/run` in a fresh clone at commit df59bb4 (`signoff run
+signoff/khabit.toml`, verdict PASS).
 
 Operating conditions
 --------------------
@@ -154,7 +156,7 @@ Performance
      - 0
      - CI run, latch
 
-Each corner's conversion decodes every forced code within 1 LSB. The codes are 20, 85, 170 and
+On the schematic each corner's conversion decodes every forced code within 1 LSB. The codes are 20, 85, 170 and
 235 at tt, 19, 84, 170 and 235 at ss_cold, 21, 85, 170 and 236 at ff_hot, 20, 85, 170 and 236
 at sf_cold and 19, 85, 170 and 235 at fs_hot, and the worst block draws 3.35 to 4.30 uW
 (CI run, conv). One conversion costs 25.6 to 28.1 CPU minutes a corner on one core (the same
@@ -181,7 +183,10 @@ plane's first boundary. The sequencer's gates alone in ngspice take 571 us from 
 last read, 510 us of them in RAMP steps.
 
 In normal mode the sequencer selects one pixel of every block and resets it together with SN at
-the reset code (tap 230), stores the offset, lets it integrate and converts it. The other three
+the reset code (tap 230), stores the offset, lets it integrate and converts it. The selected
+photodiode stays on SN (SEL high) and keeps integrating while the planes are decided, so the
+light must be off from the end of integration until BUSY falls; under light each plane sees a
+different level, and the code is not the level at the end of integration. The other three
 pixels of each block are held in reset (RSTB low, SEL open) from START until BUSY falls, so no
 unselected photodiode floats under light.
 
@@ -189,8 +194,9 @@ The sequencer's bench (``benches/logic.sv``, in Icarus) drives a behavioural sli
 rows (``khabit_slice_model``) from the sequencer's outputs alone. RAMP settles to the ideal tap
 as the buffer model does, a comparator flips after the comparator model's delay at its
 overdrive, and SN keeps RAMP plus a 1 mV pedestal when AZ opens. The bench converts every code
-in TEST, three light levels in normal mode, and conversions after a reset, with START held high
-and after TEST changes while idle. It decodes DOUT and counts wrong codes and broken control
+in TEST, three light levels in normal mode (each a fixed drop of SN when AZ opens, with no
+photocurrent during the planes), and conversions after a reset, with START held high and after
+TEST changes while idle. It decodes DOUT and counts wrong codes and broken control
 rules, for example an unselected pixel out of reset while BUSY is high. It reports 0 failures
 over 296 codes in 4 to 9 CPU s (``signoff sim signoff/khabit.toml logic``), and 268 with the
 planted fault that moves each BITX change to the clock after its RAMP step.

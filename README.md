@@ -88,7 +88,9 @@ model_agreement_lsb, 1 in the same run). In the same run the drawn block's own c
 | `make core` | Draws the shared-comparator block in Magic, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the extracted block at rest and the planted CSN fault |
 | `make layout-png` | The datasheet's picture of the drawn block, doc/block_layout.png |
 
-The channel's benches still simulate the block's schematic; signoff/pending says what remains.
+The channel's benches still simulate the block's schematic, and the drawn block fails the
+forced-code row at four of the five corners and the delay row at ss_cold (signoff/pending,
+core_layout); signoff/pending says what remains.
 
 ## Tools
 
