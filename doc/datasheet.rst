@@ -156,11 +156,11 @@ Performance
      - 0
      - CI run, latch
 
-On the schematic each corner's conversion decodes every forced code within 1 LSB. The codes are 20, 85, 170 and
-235 at tt, 19, 84, 170 and 235 at ss_cold, 21, 85, 170 and 236 at ff_hot, 20, 85, 170 and 236
-at sf_cold and 19, 85, 170 and 235 at fs_hot, and the worst block draws 3.35 to 4.30 uW
-(CI run, conv). One conversion costs 25.6 to 28.1 CPU minutes a corner on one core (the same
-deck at 12e8d17, five corners side by side outside CI), so ``make typ`` takes about half an
+On the schematic each corner's conversion decodes every forced code within 1 LSB. The codes are
+20, 85, 170 and 235 at tt, 19, 84, 170 and 235 at ss_cold, 21, 85, 170 and 236 at ff_hot, 20,
+85, 170 and 236 at sf_cold and 19, 85, 170 and 235 at fs_hot, and the worst block draws 3.35 to
+4.30 uW (CI run, conv). One conversion costs 25.6 to 28.1 CPU minutes a corner on one core (the
+same deck at 12e8d17, five corners side by side outside CI), so ``make typ`` takes about half an
 hour. The model's forced codes at tt (20, 85, 169, 235) lie within 1 LSB of the transistors'.
 
 Some figures miss their design budgets. SN droops 3.97 mV over 560 us at tap 0 at ff_hot
