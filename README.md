@@ -31,7 +31,7 @@ that are not built yet, stand in [signoff/pending](signoff/pending) with their r
 open items ends in `SIGNOFF OPEN`.
 
 <!-- results: written by tools/results_table.py -->
-From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit b2df6b5, verdict PASS.
+From `.ci/run (make test, signoff run on signoff/core.toml and signoff/khabit.toml) in a fresh clone` at commit 3421879, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ model_agreement_lsb, 1 in the same run). In the same run the drawn block's own c
 | Command | What it does |
 |---|---|
 | `make typ` | One whole conversion at the typical corner: four blocks sharing RAMP and BITX, forced to codes 20, 85, 170 and 235. It prints the four decoded codes and each block's power, in 24 to 28 minutes on one core (23.7 minutes from a fresh clone at 4774e83, 26.9 CPU minutes for the deck of 12e8d17) |
-| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 36.3 minutes of wall time and 184.4 CPU minutes (user and system, /usr/bin/time -v) in a fresh clone at df59bb4, within the plan's 40 minutes and 200 CPU minutes. A second fresh-clone run at 1035be9, which changes no deck, gave the same table in 48.5 minutes and 243 CPU minutes while the machine ran about 37 % slower (a fixed rbuf run took 19.7 CPU s against 14.4 three hours earlier), a third at d802226 took 41.1 minutes and 214.6 CPU minutes, and a fourth at b2df6b5, which changes only documents, took 51.8 minutes and 272.4 CPU minutes (conv 37.7 to 40.8 wall minutes a corner, five corners side by side, from the run folders' file times); earlier runs took 40.4 and 39.7 minutes (207 and 210 CPU minutes) at 072ed14 and 8d9a4e5 |
+| `make test` | Builds everything from source, runs pytest, then `signoff run` whole on each configuration in signoff/. On eight cores it took 36.3 minutes of wall time and 184.4 CPU minutes (user and system, /usr/bin/time -v) in a fresh clone at df59bb4, within the plan's 40 minutes and 200 CPU minutes. A second fresh-clone run at 1035be9, which changes no deck, gave the same table in 48.5 minutes and 243 CPU minutes while the machine ran about 37 % slower (a fixed rbuf run took 19.7 CPU s against 14.4 three hours earlier), a third at d802226 took 41.1 minutes and 214.6 CPU minutes, a fourth at b2df6b5, which changes only documents, took 51.8 minutes and 272.4 CPU minutes (conv 37.7 to 40.8 wall minutes a corner, five corners side by side, from the run folders' file times), and a fifth at 3421879, beside the shared lock, took 62.3 minutes and 326.6 CPU minutes (conv 44.0 to 48.4 wall minutes a corner, the same way); earlier runs took 40.4 and 39.7 minutes (207 and 210 CPU minutes) at 072ed14 and 8d9a4e5 |
 | `make corners` | Every SPICE bench at all five corners without mismatch, results in build/corners/ |
 | `make crossings` | The block benches at the crossings of the supply, temperature and passive ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the transistors), results in build/crossings/ |
 | `make mismatch` | The 30 seeded mismatch samples of the offset bench at tt, results in build/mismatch/ |
